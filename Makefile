@@ -1,0 +1,41 @@
+# Varline build and sign-off
+
+PYTHON ?= python3
+VENV := build/venv
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup test signoff pending sim clean
+
+all: test signoff
+
+# Python environment for the reduction package
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# unit tests of the reduction package
+test: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m pytest -q tests
+
+# whole sign-off on every configuration
+signoff: setup
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
+	done; exit $$status
+
+# one bench at one corner while designing: make sim BENCH=sp_full CORNER=tt
+BENCH ?= sp_full
+CORNER ?= tt
+sim: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/varline.toml $(BENCH) --corner $(CORNER)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

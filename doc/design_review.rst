@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it, and each
+finding below was worked as a concrete case before any design work. The table keeps each
+finding, its severity, the fix taken in the circuit, and the bench or row that covers it.
+Rows 12 to 14 are cases from a second reading of the plan, entered here because they held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 9 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Gain treated the HBT as ideal. With four emitters and 12 ohm of degeneration the
+       model's emitter resistance and high-injection knee leave S21 near 8.7 dB at tt.
+     - serious
+     - Q1 and Q2 of eight single-emitter devices, each emitter with its own 40 ohm
+       ballast (5 ohm for the device).
+     - One-cell bench ``cell`` at every corner (gm_eff in doc/failures.rst), rows
+       gain_typ, gain_fwd, gain_rev and gain_mismatch.
+   * - 2
+     - Gain fails at slow process and 105 C, a corner that CI did not run.
+     - serious
+     - Corner slow_hot is run. Ballast in rppd (170 ppm/K), PTAT cell current, and a
+       reference base path that copies the cell's base resistor.
+     - Every row at slow_hot.
+   * - 3
+     - Noise budget ignored the hot corners. With 50 fF nodes the base-line termination's
+       share reaches 0.88 and NF 5.5 to 6 dB at fast_hot.
+     - serious
+     - Line nodes padded to about 100 fF, eight-emitter cells, 296 fF base coupling.
+     - Rows nf_fwd and nf_rev at every corner. The noise bench prints the shares of
+       both terminations and both cell sets.
+   * - 4
+     - A follower on a plain divider gives T = 0.82 VCC - VBE, 1.50 V at fast_hot, so the
+       off Q1 sits at the VCE limit.
+     - serious
+     - Two diode-connected npn13G2 at the bottom of the divider, so T = VCC/2.
+     - Rows vce_limit and vce_mismatch at 2.7 V at every corner.
+   * - 5
+     - Bias HBTs above BVceo at 2.7 V, where avalanche reverses the base current.
+     - serious (device safety)
+     - Every bias npn13G2 stays at or below 1.5 V. Devices whose collector must sit near
+       vcc are npn13G2v.
+     - Own row bias_vce at 2.7 V.
+   * - 6
+     - A 40 ohm termination ripples S21 by about 0.7 dB per line.
+     - minor
+     - RT is 50 ohm in rppd, with Ct of 2.7 pF against the 6 nH choke.
+     - Rows flat_*, s11_* and s22_*.
+   * - 7
+     - The base current through the 5 kohm feed drops 77 mV at slow_hot and low-power S21
+       falls to about 4.1 dB.
+     - minor
+     - The reference device's base is fed through eight copies of the cell's base
+       resistor, with a beta helper.
+     - Rows low_gain_* at slow_hot.
+   * - 8
+     - DC drops budgeted at the 27 C current leave Q2 about 0.5 V of VCE at 2.3 V and 105 C.
+     - minor
+     - Chokes kept at 6 nH (25 ohm). No gain is bought with cell current.
+     - Own row q2_headroom (0.4 V, the lower end of the HBT model's range).
+   * - 9
+     - An nMOS alone passing T = 1.15 V has 0.1 to 0.2 V of overdrive at 2.3 V, ss, -40 C.
+     - minor
+     - Every switch to T is an nMOS and pMOS pair.
+     - Rows vce_limit at slow_cold, own row toggle_vce.
+   * - 10
+     - A dir change dumps the cascode-base charge of the set that turns off into T.
+     - minor
+     - 96 pF on T against 4 pF of switched cascode-base capacitance (24 times).
+     - Dir toggle in the vce bench, own row toggle_vce.
+   * - 11
+     - A fast ramp can start the PTAT loop by displacement current alone and hide a dead
+       start-up branch.
+     - minor
+     - The start-up bench also ramps over 1 ms and reports the smaller PTAT current.
+     - Row startup_bias.
+   * - 12
+     - A PTAT loop left in its low state after a ramp meets every locked row, because the
+       AC and noise benches solve their own operating point.
+     - serious
+     - The start-up bench compares the PTAT and cell currents at the end of every ramp,
+       in both modes, with the operating point that the gain benches use.
+     - Own rows startup_ptat_state and startup_cell_state (5 %).
+   * - 13
+     - An iref pin two VBE above ground leaves a user's current source about 0.4 V at
+       2.3 V and -40 C, and an ideal bench source hides it.
+     - serious
+     - The iref pin is a single diode-connected npn, at one VBE. Every bench feeds iref
+       from a kit pMOS mirror off the supply.
+     - Own row iref_headroom (vcc less the pin voltage, at least 1.2 V).
+   * - 14
+     - No bench shows the phase margin of the mirror's beta-helper loop or of the PTAT loop.
+     - minor
+     - Not built yet. The loop-gain bench is on the pending list.
+     - signoff/pending, key mirror_loop_stability.

@@ -1,0 +1,5 @@
+"""ngspice result reduction for Varline"""
+
+
+class ReduceError(Exception):
+    """An input that cannot be reduced to a figure."""

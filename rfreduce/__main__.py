@@ -1,0 +1,153 @@
+"""rfreduce command line"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from rfreduce import ReduceError
+from rfreduce.figures import noise_figures, pick_measure, sparameter_figures
+from rfreduce.files import read_measures, read_noise, read_sparameters
+
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+DIRECTIONS = (("fwd", "dir0"), ("rev", "dir1"))
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise ReduceError(message)
+
+
+def report(message):
+    print(f"rfreduce: {message}", file=sys.stderr)
+
+
+def emit(lines):
+    names = [name for name, _ in lines]
+    for name in names:
+        if names.count(name) > 1:
+            raise ReduceError(f"figure {name} is asked for twice")
+    for name, value in lines:
+        if math.isnan(value):
+            raise ReduceError(f"figure {name} is NaN")
+    for name, value in lines:
+        print(f"{name} = {value:.6f}")
+
+
+def named_pattern(text):
+    name, separator, pattern = text.partition("=")
+    if not separator or not NAME.match(name) or not pattern:
+        raise ReduceError(f"expected NAME=PATTERN, found '{text}'")
+    return name, pattern
+
+
+def run_sp(arguments):
+    networks = {}
+    for direction, stem in DIRECTIONS:
+        path = arguments.dir / f"sp_{stem}.txt"
+        networks[direction] = read_sparameters(path)
+        frequency = networks[direction].f
+        report(f"read {path}, {len(frequency)} points from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
+    figures = sparameter_figures(networks["fwd"], networks["rev"], arguments.at, arguments.band, arguments.mu_band)
+    return list(figures.items())
+
+
+def run_noise(arguments):
+    groups = [named_pattern(text) for text in arguments.group]
+    lines = []
+    for direction, stem in DIRECTIONS:
+        path = arguments.dir / f"noise_{stem}.txt"
+        result = read_noise(path)
+        report(f"read {path}, {len(result.frequency)} rows, {len(result.devices)} device totals")
+        for name, value in noise_figures(result, arguments.at, groups).items():
+            if name == "nf_db":
+                lines.append((f"nf_{direction}_db", value))
+            else:
+                lines.append((f"{name}_{direction}", value))
+
+    # list noise figures ahead of shares
+    lines.sort(key=lambda line: not line[0].startswith("nf_"))
+    return lines
+
+
+def run_worst(arguments):
+    if not arguments.picks:
+        raise ReduceError("worst needs at least one --max or --min")
+    measures = []
+    for path in arguments.files:
+        entries = read_measures(path)
+        report(f"read {path}, {len(entries)} entries")
+        measures.extend(entries)
+
+    lines = []
+    for kind, text in arguments.picks:
+        name, pattern = named_pattern(text)
+        measure = pick_measure(measures, pattern, kind == "max")
+        report(f"{name} is the {kind} of '{pattern}', from {measure.name} ({measure.where})")
+        lines.append((name, measure.value))
+    return lines
+
+
+def run_touchstone(arguments):
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    for _, stem in DIRECTIONS:
+        network = read_sparameters(arguments.dir / f"sp_{stem}.txt")
+        target = arguments.out / f"sp_{stem}.s2p"
+        network.write_touchstone(filename=target.name, dir=str(arguments.out), skrf_comment=False)
+        report(f"wrote {target}")
+    return []
+
+
+def build_parser():
+    parser = Parser(prog="rfreduce", description="Reduce ngspice output files to RF figures.")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    sp = commands.add_parser("sp", help="gain, flatness, match, isolation and mu from sp_dir0.txt and sp_dir1.txt")
+    sp.add_argument("dir", type=Path)
+    sp.add_argument("--band", type=float, nargs=2, default=(2e9, 20e9), metavar=("LOW", "HIGH"))
+    sp.add_argument("--at", type=float, default=10e9)
+    sp.add_argument("--mu-band", type=float, nargs=2, default=(0.1e9, 40e9), metavar=("LOW", "HIGH"))
+    sp.set_defaults(run=run_sp)
+
+    noise = commands.add_parser("noise", help="noise figure and group shares from noise_dir0.txt and noise_dir1.txt")
+    noise.add_argument("dir", type=Path)
+    noise.add_argument("--at", type=float, default=10e9)
+    noise.add_argument("--group", action="append", default=[], metavar="NAME=PATTERN")
+    noise.set_defaults(run=run_noise)
+
+    worst = commands.add_parser("worst", help="largest or smallest measure among names matching a glob")
+    worst.add_argument("files", type=Path, nargs="+", metavar="FILE")
+    worst.add_argument("--max", dest="picks", action="append", type=lambda text: ("max", text), metavar="NAME=GLOB")
+    worst.add_argument("--min", dest="picks", action="append", type=lambda text: ("min", text), metavar="NAME=GLOB")
+    worst.set_defaults(run=run_worst, picks=[])
+
+    touchstone = commands.add_parser("touchstone", help="write sp_dir0.s2p and sp_dir1.s2p into OUT")
+    touchstone.add_argument("dir", type=Path)
+    touchstone.add_argument("out", type=Path)
+    touchstone.set_defaults(run=run_touchstone)
+    return parser
+
+
+def check_bands(arguments):
+    for option in ("band", "mu_band"):
+        low, high = getattr(arguments, option, (1, 2))
+        if not 0 < low < high:
+            raise ReduceError(f"--{option.replace('_', '-')} needs 0 < LOW < HIGH")
+    if getattr(arguments, "at", 1) <= 0:
+        raise ReduceError("--at must be positive")
+
+
+def main(argv=None):
+    try:
+        arguments = build_parser().parse_args(argv)
+        check_bands(arguments)
+        emit(arguments.run(arguments))
+    except ReduceError as error:
+        report(f"error: {error}")
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+"""Noise figure and noise shares"""
+
+import math
+import shutil
+
+import pytest
+
+from support import CASES, failure, figures, series, shunt, simulate, sparameters
+
+HBT_TOTAL = "onoise_q.xdut.xq1.qnpn13g2"
+GROUPS_OSDI = ("--group", "hbt=q.*", "--group", "rppd=XR1", "--group", "mos=nsg13_hv", "--group", "source=rs")
+
+
+def test_attenuator_noise_figure(tmp_path, progress):
+    progress("simulate the 6 dB pad with a 290 K source at 27 C and 105 C")
+    run = tmp_path / "run"
+    simulate("attenuator_noise_27.cir", tmp_path / "sim", "noise.txt", run / "noise_dir0.txt")
+    simulate("attenuator_noise_105.cir", tmp_path / "sim", "noise.txt", run / "noise_dir1.txt")
+
+    # A pad of loss L at temperature T has F = 1 + (L - 1) T / 290 K, and the source makes 1/F of the output noise.
+    _, _, s21, _ = sparameters(shunt(150.48) @ series(37.35) @ shunt(150.48))
+    loss = 1 / abs(s21) ** 2
+    factor = {direction: 1 + (loss - 1) * (celsius + 273.15) / 290 for direction, celsius in (("fwd", 27), ("rev", 105))}
+
+    progress("reduce and compare with the pad formula")
+    values = figures("noise", run, "--group", "source=rs", "--group", "pad=xpad")
+    assert values["nf_fwd_db"] == pytest.approx(6.112, abs=0.01)
+    assert values["nf_rev_db"] == pytest.approx(6.890, abs=0.01)
+    for direction, expected in factor.items():
+        assert values[f"nf_{direction}_db"] == pytest.approx(10 * math.log10(expected), abs=2e-3)
+        assert values[f"share_source_{direction}"] == pytest.approx(1 / expected, abs=1e-4)
+        assert values[f"share_pad_{direction}"] == pytest.approx(1 - 1 / expected, abs=1e-4)
+    progress(f"NF {values['nf_fwd_db']:.3f} dB at 27 C and {values['nf_rev_db']:.3f} dB at 105 C")
+
+
+def copy_both(source, run):
+    run.mkdir(parents=True, exist_ok=True)
+    shutil.copy(source, run / "noise_dir0.txt")
+    shutil.copy(source, run / "noise_dir1.txt")
+
+
+def test_osdi_names_and_parts(tmp_path, progress):
+    progress("reduce a noise file with spaced OSDI names and repeated part names")
+    copy_both(CASES / "noise_osdi.txt", tmp_path)
+    values = figures("noise", tmp_path, *GROUPS_OSDI)
+
+    # device powers in units of 1e-20 V^2/Hz: MOS 25, rppd 16, HBT 144, source 9, total 194
+    expected = {"hbt": 144 / 194, "rppd": 16 / 194, "mos": 25 / 194, "source": 9 / 194}
+    for direction in ("fwd", "rev"):
+        assert values[f"nf_{direction}_db"] == pytest.approx(5.0, abs=1e-4)
+        for name, share in expected.items():
+            assert values[f"share_{name}_{direction}"] == pytest.approx(share, abs=1e-6), name
+    progress(f"HBT share {values['share_hbt_fwd']:.4f}, source share {values['share_source_fwd']:.4f}")
+
+
+def test_parts_without_total(tmp_path, progress):
+    progress("drop the HBT total and check that its parts are summed instead")
+    lines = (CASES / "noise_osdi.txt").read_text().split("\n")
+    tokens = lines[0].split()
+    position = tokens.index(HBT_TOTAL)
+
+    # count columns, not tokens, because the rppd part names contain spaces
+    column = sum(token.startswith(("frequency", "inoise_", "onoise_")) for token in tokens[:position])
+    values = lines[1].split()
+    del tokens[position], values[column]
+    source = tmp_path / "noise.txt"
+    source.write_text(" " + " ".join(tokens) + "\n " + "  ".join(values) + " \n")
+    copy_both(source, tmp_path / "run")
+    result = figures("noise", tmp_path / "run", *GROUPS_OSDI)
+    assert result["share_hbt_fwd"] == pytest.approx(144 / 194, abs=1e-6)
+
+
+def test_unbalanced_contributions_fail(tmp_path, progress):
+    progress("double onoise_spectrum so that the devices no longer add up")
+    lines = (CASES / "noise_osdi.txt").read_text().split("\n")
+    values = lines[1].split()
+    values[-1] = f"{2 * float(values[-1]):.8e}"
+    source = tmp_path / "noise.txt"
+    source.write_text(lines[0] + "\n " + "  ".join(values) + " \n")
+    copy_both(source, tmp_path / "run")
+    message = failure("noise", tmp_path / "run", *GROUPS_OSDI)
+    assert "add up to 0.25" in message
+    progress(message)
+
+
+def test_group_without_device_fails(tmp_path, progress):
+    progress("ask for a group that matches no device")
+    copy_both(CASES / "noise_osdi.txt", tmp_path)
+    message = failure("noise", tmp_path, "--group", "switch=nokit_switch")
+    assert "group switch (nokit_switch) matches no device" in message
+    progress(message)
