@@ -64,9 +64,13 @@ end
 let bias_tap_follower = v(vcc) - v(xdut.tap)
 let bias_divider_diode = v(xdut.xcascode.dd) - v(xdut.xcascode.dm)
 let bias_on_diode = v(xdut.xcascode.on) - v(xdut.tap)
+let bias_reference = v(xdut.xcore.xbias.rc) - v(xdut.xcore.xbias.re)
+let bias_reference_diode = v(xdut.xcore.xbias.r) - v(xdut.xcore.xbias.rc)
 meas tran bias_tap_follower_max max bias_tap_follower from=5u to=40u
 meas tran bias_divider_diode_max max bias_divider_diode from=5u to=40u
 meas tran bias_on_diode_max max bias_on_diode from=5u to=40u
-print bias_tap_follower_max bias_divider_diode_max bias_on_diode_max >> vce.txt
+meas tran bias_reference_max max bias_reference from=5u to=40u
+meas tran bias_reference_diode_max max bias_reference_diode from=5u to=40u
+print bias_tap_follower_max bias_divider_diode_max bias_on_diode_max bias_reference_max bias_reference_diode_max >> vce.txt
 .endc
 .end
