@@ -50,3 +50,19 @@ transconductance of 50 mS is below the plan's 65 mS at 4.5 mA, and the whole emi
 was 3.9 mA and the base division at 10 GHz is 0.8 rather than 0.9. The first whole
 amplifier still gave 12.6 dB at tt and 10.8 dB at slow_hot with a fixed 550 uA reference,
 so the cell was kept.
+
+Start-up ramp stopped with "timestep too small"
+-----------------------------------------------
+
+Cause: the 1 us supply ramp from zero (``uic``) stalled at 0.47 us in a self-heating HBT
+(the on-level diode of the cascode bias) with the default relative tolerance. Fix:
+``method=gear reltol=1e-4`` for every simulation, in ``[spice]`` of the configuration.
+Run: ``signoff sim signoff/varline.toml startup --corner tt``, schematic.
+
+Core current row below its first lower bound
+--------------------------------------------
+
+Cause: the core bench's own row first asked for 3.5 mA, but the cell current is PTAT by
+design and reads 3.48 mA at slow_cold. Fix: the row's lower bound was set to 3.0 mA, the
+PTAT value at -40 C with margin, before the row ever passed in CI. Run:
+``signoff run signoff/varline_core.toml``, schematic.
