@@ -8,19 +8,22 @@ xcp1a rf1 pa cap_cmim w=57.7u l=57.7u
 xcp1b rf1 pa cap_cmim w=57.7u l=57.7u
 
 * line A, port 1 to its termination
-xla0 pa a1 coil l=125p
-xla1 a1 a2 coil l=250p
-xla2 a2 a3 coil l=250p
-xla3 a3 a4 coil l=250p
-xla4 a4 ta coil l=125p
+* 400 pH against about 127 fF on an extracted base line node is 56 ohm, near the terminations.
+* A section then turns 0.45 rad at 10 GHz, which keeps the termination's noise from adding in
+* phase over the four cells.
+xla0 pa a1 coil l=200p
+xla1 a1 a2 coil l=400p
+xla2 a2 a3 coil l=400p
+xla3 a3 a4 coil l=400p
+xla4 a4 ta coil l=200p
 
 * line B, its termination to port 2
 * the sections mirror line A's about the centre, b(4-i) = a(i)
-xlb0 tb b1 coil l=125p
-xlb1 b1 b2 coil l=250p
-xlb2 b2 b3 coil l=250p
-xlb3 b3 b4 coil l=250p
-xlb4 b4 pb coil l=125p
+xlb0 tb b1 coil l=200p
+xlb1 b1 b2 coil l=400p
+xlb2 b2 b3 coil l=400p
+xlb3 b3 b4 coil l=400p
+xlb4 b4 pb coil l=200p
 
 * port 2 coupling
 xcp2a pb rf2 cap_cmim w=57.7u l=57.7u
