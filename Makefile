@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff layout results crossings pending sim clean
+.PHONY: all setup test signoff layout results crossings touchstone curves pending sim clean
 
 all: test signoff
 
@@ -51,6 +51,29 @@ results:
 CORES ?= 4
 crossings: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 doc/crossings.py --cores $(CORES)
+
+# Touchstone files and datasheet curves, drawn core extracted
+# $(call simulate,OUT,ARGUMENTS) empties OUT, runs signoff sim into it and keeps the command
+# in OUT/command.txt, because the Touchstone comments and the plot captions quote it.
+SPEC_CORNERS := tt,slow_cold,slow_hot,fast_hot
+SUPPLY_POINTS := 2.3,2.4,2.5,2.6,2.7
+TEMPERATURE_POINTS := -40,0,27,65,105
+define simulate
+	rm -rf $(1)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/varline.toml $(2) --samples 0 -j $(CORES) --out $(1)
+	echo "signoff sim signoff/varline.toml $(2) --samples 0 --out $(1)" > $(1)/command.txt
+endef
+
+touchstone: setup layout
+	rm -rf build/touchstone
+	$(call simulate,build/touchstone/run,sp_full sp_low --corner $(SPEC_CORNERS))
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m rfreduce touchstone build/touchstone/run build/touchstone
+
+curves: setup layout
+	$(call simulate,build/curves/corners,sp_full sp_low noise --corner $(SPEC_CORNERS))
+	$(call simulate,build/curves/supply,sp_full --corner tt --at vdd=$(SUPPLY_POINTS))
+	$(call simulate,build/curves/temperature,sp_full --corner tt --at temp=$(TEMPERATURE_POINTS))
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 doc/curves.py --corners build/curves/corners --supply build/curves/supply --temperature build/curves/temperature
 
 pending:
 	@cat signoff/pending

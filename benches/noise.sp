@@ -32,12 +32,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* 2 to 20 GHz in 1 GHz steps
+* Keep 10 GHz on the grid, because the post step reports every figure there and would
+* interpolate between points otherwise. A swept noise analysis ends on its integrated
+* noise plot, so setplot previous goes back to the spectra before each wrdata.
+
 * forward
-noise v(outf) vsrcf lin 1 10G 10G 1
+noise v(outf) vsrcf lin 19 2G 20G 1
+setplot previous
 wrdata noise_dir0.txt all
 
 * reverse
-noise v(outr) vsrcr lin 1 10G 10G 1
+noise v(outr) vsrcr lin 19 2G 20G 1
+setplot previous
 wrdata noise_dir1.txt all
 .endc
 .end

@@ -8,10 +8,12 @@ from pathlib import Path
 
 from rfreduce import ReduceError
 from rfreduce.figures import check_entries, expand_braces, noise_figures, pick_measure, sparameter_figures
-from rfreduce.files import read_measures, read_noise, read_sparameters
+from rfreduce.files import core_source, read_conditions, read_measures, read_noise, read_sparameters, run_command, write_touchstone
 
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 DIRECTIONS = (("fwd", "dir0"), ("rev", "dir1"))
+MODES = (("sp_full", "full", "full mode, mode pin low"), ("sp_low", "low", "low-power mode, mode pin high"))
+DIR_STATES = {"fwd": "dir pin low, gain from rf1 to rf2 (S21)", "rev": "dir pin high, gain from rf2 to rf1 (S12)"}
 
 
 class Parser(argparse.ArgumentParser):
@@ -111,12 +113,40 @@ def run_worst(arguments):
 
 
 def run_touchstone(arguments):
+    run = arguments.run_folder
+    command = run_command(run)
+    core = core_source(run)
+    writer = " ".join(["python3 -m rfreduce", *arguments.argv])
+
+    # read every corner folder of both benches before writing anything
+    files = []
+    for bench, mode, description in MODES:
+        bench_folder = run / "spec" / bench
+        corners = sorted(folder for folder in bench_folder.glob("*") if folder.is_dir())
+        if not corners:
+            raise ReduceError(f"{bench_folder}: no corner folders, so the run holds no {bench} results")
+        for folder in corners:
+            supply, temperature = read_conditions(folder)
+            for direction, stem in DIRECTIONS:
+                path = folder / f"sp_{stem}.txt"
+                network = read_sparameters(path)
+                comments = [
+                    f"Varline S-parameters, corner {folder.name}, {supply:g} V, {temperature:g} C",
+                    f"{description}, {DIR_STATES[direction]}",
+                    "port 1 = rf1, port 2 = rf2, 50 ohm",
+                    f"varline_core from its {core}, every other cell from its schematic",
+                    f"run: {command}",
+                    f"bench output: {path}",
+                    f"written by: {writer}",
+                ]
+                files.append((arguments.out / f"varline_{folder.name}_{mode}_{direction}.s2p", network, comments))
+        report(f"read {len(corners)} corner folders of {bench_folder}")
+
+    # write one file for each corner, mode and direction
     arguments.out.mkdir(parents=True, exist_ok=True)
-    for _, stem in DIRECTIONS:
-        network = read_sparameters(arguments.dir / f"sp_{stem}.txt")
-        target = arguments.out / f"sp_{stem}.s2p"
-        network.write_touchstone(filename=target.name, dir=str(arguments.out), skrf_comment=False)
-        report(f"wrote {target}")
+    for target, network, comments in files:
+        write_touchstone(target, network, comments)
+    report(f"wrote {len(files)} Touchstone files into {arguments.out}")
     return []
 
 
@@ -144,8 +174,8 @@ def build_parser():
     worst.add_argument("--expect", action="append", default=[], metavar="PATTERN", help="entry names, with {a,b} and {1..4}")
     worst.set_defaults(run=run_worst, picks=[])
 
-    touchstone = commands.add_parser("touchstone", help="write sp_dir0.s2p and sp_dir1.s2p into OUT")
-    touchstone.add_argument("dir", type=Path)
+    touchstone = commands.add_parser("touchstone", help="write an .s2p file for each corner, mode and direction of a signoff run into OUT")
+    touchstone.add_argument("run_folder", type=Path, metavar="RUN", help="signoff output folder, holding spec/sp_full and spec/sp_low")
     touchstone.add_argument("out", type=Path)
     touchstone.set_defaults(run=run_touchstone)
     return parser
@@ -162,7 +192,9 @@ def check_bands(arguments):
 
 def main(argv=None):
     try:
+        argv = sys.argv[1:] if argv is None else list(argv)
         arguments = build_parser().parse_args(argv)
+        arguments.argv = argv
         check_bands(arguments)
         emit(arguments.run(arguments))
     except ReduceError as error:

@@ -120,9 +120,13 @@ def device_matches(device, pattern):
     return pattern in device
 
 
+def noise_factor(result):
+    return result.inoise ** 2 / (4 * BOLTZMANN * REFERENCE_TEMPERATURE * SOURCE_RESISTANCE)
+
+
 def noise_figures(result, at, groups):
     path = result.path
-    factor = result.inoise ** 2 / (4 * BOLTZMANN * REFERENCE_TEMPERATURE * SOURCE_RESISTANCE)
+    factor = noise_factor(result)
     figures = {"nf_db": float(10 * np.log10(value_at(result.frequency, factor, at, path)))}
     if not groups:
         return figures

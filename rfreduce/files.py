@@ -13,6 +13,9 @@ from rfreduce import ReduceError
 SPARAMETER_NAMES = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
 NOISE_PREFIXES = ("frequency", "inoise_", "onoise_")
 MEASURE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+TEMPERATURE_LINE = re.compile(r"^\.temp\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SUPPLY_LINE = re.compile(r"^\.param\s.*?\bvdd\s*=\s*([^\s{}]+)", re.IGNORECASE | re.MULTILINE)
+CORE = "varline_core"
 
 
 @dataclass
@@ -176,10 +179,14 @@ def device_columns(names):
     return kept
 
 
-def read_noise(path):
+def read_noise(path, split_devices=True):
     table = read_table(path, NOISE_PREFIXES)
+
+    # Skip the device columns when only the spectra are wanted, because sorting out
+    # thousands of device names takes most of the reading time.
+    columns = device_columns(table.names) if split_devices else []
     devices = {}
-    for index, device in device_columns(table.names):
+    for index, device in columns:
         if device in devices:
             raise ReduceError(f"{table.path}: device column onoise_{device} appears twice")
         devices[device] = table.values[:, index]
@@ -209,3 +216,43 @@ def read_measures(path):
         measures.append(Measure(match[1], parse_number(match[2], where), where))
     return measures
 
+
+def read_conditions(folder):
+    # Take the last .temp and vdd, because signoff sets its own after the deck's.
+    path = Path(folder) / "run.sp"
+    text = read_text(path)
+    temperatures = TEMPERATURE_LINE.findall(text)
+    supplies = SUPPLY_LINE.findall(text)
+    if not temperatures:
+        raise ReduceError(f"{path}: no .temp line")
+    if not supplies:
+        raise ReduceError(f"{path}: no .param vdd line")
+    return parse_number(supplies[-1], path), parse_number(temperatures[-1], path)
+
+
+def core_source(run):
+    # signoff heads an extracted netlist with "extracted by Magic"
+    path = Path(run) / "netlists" / f"{CORE}.spice"
+    first = read_text(path).split("\n", 1)[0]
+    return "extracted layout" if "extracted" in first.lower() else "schematic"
+
+
+def run_command(run):
+    # A signoff sim folder holds the command that make wrote next to it, a whole run holds report.json.
+    run = Path(run)
+    recorded = run / "command.txt"
+    if recorded.is_file():
+        return read_text(recorded).strip()
+    if (run / "report.json").is_file():
+        return f"signoff run signoff/{run.name}.toml"
+    raise ReduceError(f"{run}: neither command.txt nor report.json tells which command made this run")
+
+
+def write_touchstone(path, network, comments):
+    lines = [f"! {comment}" for comment in comments]
+    lines.append(f"# GHz S RI R {network.z0[0, 0].real:g}")
+    for frequency, s in zip(network.f, network.s):
+        # Touchstone v1 lists a two-port as S11 S21 S12 S22
+        pairs = (s[0, 0], s[1, 0], s[0, 1], s[1, 1])
+        lines.append(f"{frequency / 1e9:.10g} " + " ".join(f"{value.real:.9e} {value.imag:.9e}" for value in pairs))
+    Path(path).write_text("\n".join(lines) + "\n", encoding="ascii")

@@ -4,7 +4,6 @@ import shutil
 
 import numpy as np
 import pytest
-import skrf
 
 from support import CASES, brute_force_mu, db, figures, load_sparameters, mirror_ports
 
@@ -87,12 +86,3 @@ def test_centre_between_grid_points(tmp_path, progress):
     assert values["s21_min_db"] == pytest.approx(min(centre, 11.0), abs=1e-5)
     progress(f"s21 at 10 GHz {values['s21_fwd_db']:.4f} dB")
 
-
-def test_touchstone_round_trip(tmp_path, progress):
-    progress("write Touchstone files and read them back")
-    figures("touchstone", AMPLIFIER, tmp_path)
-    network = skrf.Network(str(tmp_path / "sp_dir0.s2p"))
-    frequency, s11, s21, s12, s22 = load_sparameters(AMPLIFIER / "sp_dir0.txt")
-    assert network.f == pytest.approx(frequency)
-    assert network.s[:, 1, 0] == pytest.approx(s21, rel=1e-6)
-    assert network.s[:, 0, 1] == pytest.approx(s12, rel=1e-6)

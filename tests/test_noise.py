@@ -3,11 +3,16 @@
 import math
 import shutil
 
+import numpy as np
 import pytest
 
+from rfreduce.figures import noise_factor
+from rfreduce.files import read_noise
 from support import CASES, failure, figures, series, shunt, simulate, sparameters
 
 HBT_TOTAL = "onoise_q.xdut.xq1.qnpn13g2"
+BRANCH_RESISTANCE = 50.0
+BRANCH_CAPACITANCE = 0.3183e-12
 GROUPS_OSDI = ("--group", "hbt=q.*", "--group", "rppd=XR1", "--group", "mos=nsg13_hv", "--group", "source=rs")
 
 
@@ -31,6 +36,41 @@ def test_attenuator_noise_figure(tmp_path, progress):
         assert values[f"share_source_{direction}"] == pytest.approx(1 / expected, abs=1e-4)
         assert values[f"share_pad_{direction}"] == pytest.approx(1 - 1 / expected, abs=1e-4)
     progress(f"NF {values['nf_fwd_db']:.3f} dB at 27 C and {values['nf_rev_db']:.3f} dB at 105 C")
+
+
+def branch_noise_factor(frequency):
+    # rc_noise_sweep.cir: the branch resistor is at 27 C, the source at 290 K
+    omega = 2 * math.pi * np.asarray(frequency)
+    admittance = (omega * BRANCH_CAPACITANCE) ** 2 / (1 + (omega * BRANCH_RESISTANCE * BRANCH_CAPACITANCE) ** 2)
+    return 1 + (27 + 273.15) / 290 * BRANCH_RESISTANCE * 50 * admittance
+
+
+def test_swept_noise_figure(tmp_path, progress):
+    progress("simulate the shunt RC branch from 2 to 20 GHz")
+    run = tmp_path / "run"
+    simulate("rc_noise_sweep.cir", tmp_path / "sim", "noise.txt", run / "noise_dir0.txt")
+    shutil.copy(run / "noise_dir0.txt", run / "noise_dir1.txt")
+
+    # check the whole curve against the formula
+    result = read_noise(run / "noise_dir0.txt")
+    assert result.frequency == pytest.approx(np.arange(2, 21) * 1e9)
+    assert noise_factor(result) == pytest.approx(branch_noise_factor(result.frequency), rel=1e-5)
+    assert branch_noise_factor(10e9) == pytest.approx(1.5175, abs=1e-4)
+
+    progress("pick 10 GHz and 4 GHz from the sweep")
+    values = figures("noise", run, "--group", "branch=rp")
+    expected = branch_noise_factor(10e9)
+    assert values["nf_fwd_db"] == pytest.approx(10 * math.log10(expected), abs=1e-5)
+    assert values["share_branch_fwd"] == pytest.approx(1 - 1 / expected, abs=1e-5)
+    low = figures("noise", run, "--at", "4e9")
+    assert low["nf_rev_db"] == pytest.approx(10 * math.log10(branch_noise_factor(4e9)), abs=1e-5)
+
+    # between grid points the noise factor is interpolated linearly
+    progress("read 10.5 GHz between the 10 and 11 GHz rows")
+    between = figures("noise", run, "--at", "10.5e9")
+    middle = (branch_noise_factor(10e9) + branch_noise_factor(11e9)) / 2
+    assert between["nf_fwd_db"] == pytest.approx(10 * math.log10(middle), abs=1e-5)
+    progress(f"NF {low['nf_rev_db']:.3f} dB at 4 GHz, {values['nf_fwd_db']:.3f} dB at 10 GHz")
 
 
 def copy_both(source, run):
