@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff layout results crossings touchstone curves pending sim clean
+.PHONY: all setup test signoff layout results datasheet crossings touchstone curves pending sim clean
 
 all: test signoff
 
@@ -46,6 +46,11 @@ RUN_VALUES ?= build/signoff/varline/spec/values.csv
 SCHEMATIC ?=
 results:
 	$(PYTHON) doc/results.py --config signoff/varline.toml --run $(RUN_VALUES) $(if $(SCHEMATIC),--schematic $(SCHEMATIC))
+
+# datasheet tables from the last whole sign-off run and the drawn core
+# The layout table reads the GDS with klayout, so this runs on the Python that draws the layout.
+datasheet:
+	$(PYTHON_EXE) doc/datasheet.py --config signoff/varline.toml --run $(RUN_VALUES) --layout
 
 # crossings of the supply, temperature and process ranges that CI does not run
 CORES ?= 4

@@ -258,16 +258,20 @@ def generate(arguments):
     return "\n".join(text)
 
 
+def splice(content, text, begin, end, path):
+    if content.count(begin) != 1 or content.count(end) != 1 or content.index(begin) > content.index(end):
+        raise ResultsError(f"{path}: expected one '{begin}' followed by one '{end}'")
+    head, rest = content.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{text}\n{end}{tail}"
+
+
 def replace_region(readme, text):
     try:
         content = readme.read_text()
     except FileNotFoundError:
         raise ResultsError(f"{readme}: file not found") from None
-    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
-        raise ResultsError(f"{readme}: expected one '{BEGIN}' followed by one '{END}'")
-    head, rest = content.split(BEGIN)
-    _, tail = rest.split(END)
-    readme.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+    readme.write_text(splice(content, text, BEGIN, END, readme))
 
 
 def main(argv=None):

@@ -31,6 +31,9 @@ low-power bias.
 | dir | low: rf1 to rf2, high: rf2 to rf1 (CMOS level referred to vcc) |
 | mode | low: full bias, high: low-power bias |
 
+The datasheet, doc/datasheet.md, is the guide for placing the macro on a chip: its pins,
+operating conditions, dir sequence and start-up, and its performance against every row.
+
 ## Direction changes
 
 dir may change while the supply is up. The control block sequences each change over about
@@ -144,7 +147,8 @@ make test      # the tests of the reduction package
 `make sim BENCH=sp_full CORNER=tt` runs one bench at one corner while you design.
 `make layout` draws the core into build/layout/varline_core.gds (make signoff does it
 first), `make crossings` runs the crossings outside CI, and `make results` rewrites the
-results tables below from the last whole run.
+results tables below from the last whole run. `make datasheet` rewrites the tables of
+doc/datasheet.md from the same run and the drawn core.
 
 The sign-off needs the command `signoff`, which is installed on the machine and is not part
 of this project. Only a last line that reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
@@ -162,4 +166,4 @@ PDK under `$PDK_ROOT`. The Python reduction package uses numpy and scikit-rf, wh
 | rfreduce/ | reduces the benches' output files to S-parameters, mu, noise figure and worst cases |
 | signoff/ | sign-off configurations, the locked limits and the pending list; crossings/ holds the crossing corners |
 | tests/ | pytest tests of rfreduce, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review table, design failures, the crossings table and the scripts that generate tables |
+| doc/ | datasheet, design review table, design failures, the crossings table and the scripts that generate tables |

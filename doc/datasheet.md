@@ -1,0 +1,294 @@
+# Varline datasheet
+
+Varline is a bidirectional distributed amplifier, a hard macro on IHP SG13G2 for the shared
+transmit and receive path of a wideband phased-array chip, where it sits between the antenna
+switch and the beamformer. It amplifies from 2 to 20 GHz between rf1 and rf2 in either
+direction without an SPDT. Two lumped artificial lines are shared by a forward and a reverse
+set of four cascode gain cells, and the dir pin selects the set that conducts while the other
+set is held off. The mode pin selects full or low-power bias. The macro contains its own
+bias, control and supply decoupling, so you supply it with vcc, a 100 uA reference current
+and two logic levels.
+
+## Block diagram
+
+```
+                          line A (sections a0 to a4)
+        Cp            a0         a1         a2         a3         a4       Ct   RT
+ rf1 o--||--------+----L----A1----L----A2----L----A3----L----A4----L----+--||--/\/\--o gnd
+                            |          |          |          |          |
+                          F1 R1      F2 R2      F3 R3      F4 R4        +--choke--o vcc
+                            |          |          |          |
+ gnd o--/\/\--||--+----L----B1----L----B2----L----B3----L----B4----L----+--||--o rf2
+        RT    Ct  |   b0         b1         b2         b3         b4       Cp
+    vcc o--choke--+       line B (sections b0 to b4, the mirror of line A)
+
+ Fk: forward cell, base on Ak, collector on Bk
+ Rk: reverse cell, base on Bk, collector on Ak
+
+  mode o--+               modex, modeb, enf, enfb, enr, enrb
+          +--> control -------------------------------+
+   dir o--+    (dir sequence)                         |
+                 |   |                                v
+                 |   |               iref o----> mode bias ---------> vbf, vbr (Q1 bases)
+                 |   |                           (HBT mirror, PTAT)
+                 |   +--- clf, clr ---------------------------------> middle-node clamps
+                 +------- cdf, cdr ---> cascode bias ---------------> cbf, cbr (Q2 bases), tap
+```
+
+The eight gain cells, their off-state switches and the mode bias form the drawn core,
+varline_core. The lines, chokes, terminations, port capacitors, cascode bias, control block
+and the damped supply decoupling are schematics (see Layout).
+
+## Pins
+
+| pin | type | function |
+|---|---|---|
+| rf1 | RF, 50 ohm | port 1, input when dir is low and output when dir is high. AC-coupled on chip |
+| rf2 | RF, 50 ohm | port 2, output when dir is low and input when dir is high. AC-coupled on chip |
+| vcc | supply | 2.3 to 2.7 V |
+| gnd | ground | |
+| iref | current input | 100 uA sunk by the macro, the reference of every cell current |
+| dir | logic input | low: rf1 to rf2 (forward cells on), high: rf2 to rf1 (reverse cells on) |
+| mode | logic input | low: full bias, high: low-power bias |
+
+## Operating conditions
+
+| parameter | condition |
+|---|---|
+| supply, vcc | 2.3 to 2.7 V, nominal 2.5 V, through about 1 nH of bond wire |
+| temperature | -40 to 105 C |
+| reference current, iref | 100 uA into the pin, from a current source referred to vcc |
+| iref source compliance | the source must work with vcc less the pin voltage across it (row iref_headroom) |
+| capacitance on iref | up to 50 pF |
+| dir and mode levels | 0 V for low and vcc for high, static CMOS levels |
+| RF source and load | 50 ohm |
+
+vcc must never exceed 2.7 V, not even during a ramp, because the rows that hold every cell
+and bias HBT at or below 1.5 V of collector-emitter voltage are checked at 2.7 V. The macro
+contains its own supply decoupling, damped against 1 nH of bond wire. A supply feed with much
+more inductance has not been simulated.
+
+Every cell current is mirrored from iref, so gain, noise figure and power follow the
+accuracy of your reference. The iref pin sits one VBE above ground. Every testbench of the
+amplifier feeds it from a pMOS mirror off the supply, as a bias block on your chip would, and
+row iref_headroom gives the voltage left across that source. A step of iref settles without ringing with up to
+50 pF on the pin (row iref_step_overshoot).
+
+dir and mode connect only to gates in the control block, which runs from vcc, so drive them
+from logic on the same supply. The testbenches drive both pins through 1 kohm, and the vce
+testbench switches them with 10 ns edges.
+
+The RF ports are coupled through on-chip capacitors and carry no DC, so connect them directly
+to 50 ohm lines without a DC block. The match and gain rows hold for 50 ohm on both ports.
+The largest input level has not been characterized on transistors. The output 1 dB
+compression point comes from the model, which is not built yet.
+
+## Modes and switching
+
+### Direction and mode
+
+| dir | mode | cells on | signal path |
+|---|---|---|---|
+| low | low | forward, full bias | rf1 to rf2 |
+| high | low | reverse, full bias | rf2 to rf1 |
+| low | high | forward, low-power bias | rf1 to rf2 |
+| high | high | reverse, low-power bias | rf2 to rf1 |
+
+In the set that is off, the Q1 base rail is grounded at the mode bias, and the cascode bases
+and the middle nodes are held at a tap near half the supply. The off cells then load the
+lines with their junction capacitance only, and share the line voltage between their two
+HBTs (row vce_limit). In low-power mode the mirror ratio is lowered. The supply current and
+the gain that you can expect are in rows low_current_fwd, low_current_rev, low_gain_fwd and
+low_gain_rev.
+
+### Direction changes
+
+dir can change while the supply is up. The control block turns each dir edge into a
+sequence, timed by two RC delays, so that no HBT of either set sees more than 1.5 V on the
+way (row toggle_vce, checked at 2.7 V across both dir edges and both mode edges).
+
+| step | set being turned on | set being turned off |
+|---|---|---|
+| at the edge | cascode base rail rises to the on level | middle nodes clamped to the tap |
+| after the first delay | Q1 base rail driven by the mirror | Q1 base rail grounded, cascode base rail falls to the tap |
+| after the second delay | middle-node clamps released | stays clamped |
+
+The order matters because a Q1 that conducts under a cascode base still at the tap pulls its
+middle node down, and Q2 then takes nearly the whole line voltage. Allow 100 ns after a dir
+edge before you rely on the gain. No testbench measures the gain while the bias settles after
+an edge, so this time is a margin over the sequence and not a measured figure. The
+testbenches space dir edges 10 us apart, and a faster pattern has not been simulated.
+
+mode can also change with the supply up, and both of its edges are covered by row
+toggle_vce. The time that the gain takes to settle after a mode edge has not been measured.
+
+### Start-up
+
+The mode bias contains the only self-biased loop of the macro, a PTAT stage with a start-up
+branch, and needs no start signal. The start-up testbench ramps the supply from zero in 1 us
+and again in 1 ms, in both modes, with dir held low and iref from a pMOS mirror on the
+ramping supply. The bias must settle (row startup_time), the PTAT stage must start after the
+slow ramp as well as the fast one (row startup_bias), and both the PTAT and the cell currents
+must end at the operating point that the gain testbenches use (rows startup_ptat_state and
+startup_cell_state). Row ramp_vce holds the cell HBTs under 1.5 V during the ramps. If iref
+on your chip arrives after vcc, or dir is high during the ramp, that case has not been
+simulated.
+
+## Performance
+
+The first table holds every row of the specification, including the stretch rows and the
+rows of the Verilog-A model, and the second the project's own rows. The corners are those of
+the sign-off.
+
+<!-- performance begin -->
+These tables were generated by `make datasheet` from `signoff run signoff/varline.toml`
+(build/signoff/varline/spec/values.csv). Extracted layout means that the run simulated
+varline_core from its extracted layout and every other cell from its schematic. The typical
+value is taken at tt, at the corner's own supply and temperature unless the condition names
+others. The worst value is taken over every corner, supply, temperature and sample that the
+row ran.
+
+| corner | process | vcc | temperature | device models |
+|---|---|---|---|---|
+| tt | tt | 2.5 V | 27 C | typical |
+| slow_cold | ss | 2.3 V | -40 C | wcs (HBT, resistors, capacitors) |
+| slow_hot | ss | 2.3 V | 105 C | wcs (HBT, resistors, capacitors) |
+| fast_hot | ff | 2.7 V | 105 C | bcs (HBT, resistors, capacitors) |
+
+| row | parameter | condition | limit | typical (tt) | worst (where) | source |
+|---|---|---|---|---|---|---|
+| gain_typ | S21 at 10 GHz, full mode, worse direction, typical corner | tt | >= 10 dB | 13.4 dB | 13.4 dB (tt) | extracted layout, `signoff run` |
+| gain_fwd | S21 at 10 GHz, full mode, port 1 to port 2 | every corner | >= 10 dB | 13.4 dB | 11.96 dB (slow_hot) | extracted layout, `signoff run` |
+| gain_rev | S21 at 10 GHz, full mode, port 2 to port 1 | every corner | >= 10 dB | 13.4 dB | 11.96 dB (slow_hot) | extracted layout, `signoff run` |
+| flat_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, forward | every corner | <= 3 dB | 1.416 dB | 1.674 dB (slow_hot) | extracted layout, `signoff run` |
+| flat_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, reverse | every corner | <= 3 dB | 1.416 dB | 1.674 dB (slow_hot) | extracted layout, `signoff run` |
+| flat_low_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, forward | every corner | <= 3 dB | 1.28 dB | 1.555 dB (slow_hot) | extracted layout, `signoff run` |
+| flat_low_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, reverse | every corner | <= 3 dB | 1.28 dB | 1.555 dB (slow_hot) | extracted layout, `signoff run` |
+| s11_fwd | worst S11 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -17.61 dB | -15.63 dB (slow_hot) | extracted layout, `signoff run` |
+| s22_fwd | worst S22 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -17.68 dB | -16.46 dB (fast_hot) | extracted layout, `signoff run` |
+| s11_rev | worst S11 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -17.68 dB | -16.46 dB (fast_hot) | extracted layout, `signoff run` |
+| s22_rev | worst S22 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -17.61 dB | -15.63 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_fwd | noise figure at 10 GHz, full mode, forward, source at 290 K | every corner | <= 5.5 dB | 4.078 dB | 5.06 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_rev | noise figure at 10 GHz, full mode, reverse, source at 290 K | every corner | <= 5.5 dB | 4.078 dB | 5.06 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_fwd_stretch | stretch noise figure at 10 GHz, forward | every corner | <= 4.5 dB, stretch | 4.078 dB | 5.06 dB (slow_hot), stretch missed | extracted layout, `signoff run` |
+| nf_rev_stretch | stretch noise figure at 10 GHz, reverse | every corner | <= 4.5 dB, stretch | 4.078 dB | 5.06 dB (slow_hot), stretch missed | extracted layout, `signoff run` |
+| drift_fwd | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, forward | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4947 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
+| drift_rev | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, reverse | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4947 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
+| low_current_fwd | supply current, low-power over full mode, forward | every corner | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | extracted layout, `signoff run` |
+| low_current_rev | supply current, low-power over full mode, reverse | every corner | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | extracted layout, `signoff run` |
+| low_gain_fwd | S21 at 10 GHz, low-power mode, forward | every corner | >= 4.5 dB | 10.12 dB | 8.617 dB (slow_hot) | extracted layout, `signoff run` |
+| low_gain_rev | S21 at 10 GHz, low-power mode, reverse | every corner | >= 4.5 dB | 10.12 dB | 8.617 dB (slow_hot) | extracted layout, `signoff run` |
+| power_fwd | supply power, full mode, forward, typical | tt | <= 90 mW | 47.73 mW | 47.73 mW (tt) | extracted layout, `signoff run` |
+| power_rev | supply power, full mode, reverse, typical | tt | <= 90 mW | 47.73 mW | 47.73 mW (tt) | extracted layout, `signoff run` |
+| mu_full_fwd | smallest mu from 0.1 to 40 GHz, full mode, forward | every corner | >= 1 | 1.111 | 1.091 (fast_hot) | extracted layout, `signoff run` |
+| mu_full_rev | smallest mu from 0.1 to 40 GHz, full mode, reverse | every corner | >= 1 | 1.111 | 1.091 (fast_hot) | extracted layout, `signoff run` |
+| mu_low_fwd | smallest mu from 0.1 to 40 GHz, low-power mode, forward | every corner | >= 1 | 1.111 | 1.091 (fast_hot) | extracted layout, `signoff run` |
+| mu_low_rev | smallest mu from 0.1 to 40 GHz, low-power mode, reverse | every corner | >= 1 | 1.111 | 1.092 (fast_hot) | extracted layout, `signoff run` |
+| startup_time | from the start of a 1 us supply ramp until the supply current stays within 2% of its final value, worse mode | every corner | <= 10 us | 1.005 us | 1.011 us (slow_cold) | extracted layout, `signoff run` |
+| startup_bias | PTAT stage current at the end of a 1 us and of a 1 ms supply ramp, the smaller, both modes | every corner | >= 1 uA | 24.33 uA | 18.71 uA (slow_cold) | extracted layout, `signoff run` |
+| vce_limit | largest DC collector-emitter voltage of any HBT in on and off cells, both directions and modes | every corner at 2.7 V | <= 1.5 V | 1.394 V (vdd=2.7) | 1.398 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
+| vce_mismatch | collector-emitter limit under mismatch | 10 mismatch samples of tt at 2.7 V | <= 1.5 V |  | 1.397 V (tt vdd=2.7 sample 7) | extracted layout, `signoff run` |
+| gain_mismatch | S21 at 10 GHz, full mode, worse direction, under mismatch | 10 mismatch samples of tt | >= 10 dB |  | 13.14 dB (tt sample 10) | extracted layout, `signoff run` |
+| low_current_mismatch | low-power current ratio, worse direction, under mismatch | 10 mismatch samples of tt | <= 0.55 |  | 0.4924 (tt sample 3) | extracted layout, `signoff run` |
+| model_agreement | \|S21 model - S21 transistors\| at 10 GHz, full mode, worse direction | every corner | <= 1 dB | no value yet | no value yet (open, in signoff/pending) | model, not run yet |
+| op1db_stretch | output 1 dB compression point at 10 GHz from the model, worse direction | every corner | >= 0 dBm, stretch | no value yet | no value yet (stretch not measured) | model, not run yet |
+
+The project's own rows, from the same run:
+
+| row | parameter | condition | limit | typical (tt) | worst (where) | source |
+|---|---|---|---|---|---|---|
+| helper_phase_margin | phase margin of the beta-helper loop, broken at the base of xqh, worse of full and low-power mode, schematic | every corner | >= 45 deg | 68.38 deg | 64.28 deg (fast_hot) | schematic, `signoff run` (bench loop) |
+| ptat_loop_gain | largest gain of the PTAT loop, broken at the gate of xmpa, wherever its phase is 180 deg (DC included), both modes, schematic | every corner | <= -6 dB | -9.566 dB | -9.501 dB (slow_hot) | schematic, `signoff run` (bench loop) |
+| iref_step_overshoot | overshoot of the supply current after a 100 to 110 uA iref step, with 0, 10 and 50 pF on the pin, in percent, so the bias follows its reference without ringing | every corner | <= 10 | 0.3555 | 0.3555 (tt) | extracted layout, `signoff run` |
+| bias_vce | largest DC collector-emitter voltage of any bias npn13G2, all four states | every corner at 2.7 V | <= 1.5 V | 1.351 V (vdd=2.7) | 1.356 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
+| q2_headroom | smallest on-cell cascode VCE, the lower end of the HBT model's valid range | every corner | >= 0.4 V | 0.8521 V | 0.7776 V (slow_hot) | extracted layout, `signoff run` |
+| q1_headroom | smallest on-cell input-device VCE, so Q1's collector-base junction stays reverse biased | every corner | >= 0.9 V | 1.147 V | 0.9924 V (slow_hot) | extracted layout, `signoff run` |
+| toggle_vce | peak collector-emitter voltage of every cell HBT across both dir edges and both mode edges | every corner at 2.7 V | <= 1.5 V | 1.425 V (vdd=2.7) | 1.444 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
+| ramp_vce | peak collector-emitter voltage of every cell HBT during the 1 us and 1 ms supply ramps, both modes | every corner at 2.7 V | <= 1.5 V | 1.41 V (vdd=2.7) | 1.42 V (slow_hot vdd=2.7) | extracted layout, `signoff run` |
+| iref_headroom | vcc less the iref pin voltage, left to the user's current source | every corner | >= 1.2 V | 1.611 V | 1.328 V (slow_cold) | extracted layout, `signoff run` |
+| startup_ptat_state | PTAT stage current after each ramp against the operating point, both modes, in percent | every corner | <= 5 | 0 | 0 (tt) | extracted layout, `signoff run` |
+| startup_cell_state | on-set cell current after each ramp against the operating point, both modes, in percent | every corner | <= 5 | 0 | 0 (tt) | extracted layout, `signoff run` |
+<!-- performance end -->
+
+## Curves
+
+![S-parameters against frequency](sparameters.png)
+
+S21, S11 and S22 from 0.1 to 40 GHz at the four corners, both modes and both directions, extracted layout, drawn by `make curves` from the sp_full and sp_low runs that it makes with `signoff sim` in build/curves/.
+
+![Noise figure against frequency](noise_figure.png)
+
+Noise figure from 2 to 20 GHz at the four corners, both directions, extracted layout, drawn by `make curves` from the noise runs that it makes with `signoff sim` in build/curves/.
+
+![Gain against supply and temperature](gain_supply_temperature.png)
+
+S21 at 10 GHz in full mode at typical process, against supply at 27 C and against temperature at 2.5 V, extracted layout, drawn by `make curves` from the sp_full sweeps that it makes with `signoff sim --at` in build/curves/.
+
+![Compression at 10 GHz](compression.png)
+
+Output power and gain against input power at 10 GHz at the four corners, from the model, drawn by the make target that comes with the Verilog-A model (not built yet).
+
+![Linearity across the band](linearity_band.png)
+
+Output 1 dB compression point and two-tone intercept from 2 to 20 GHz, from the model, drawn by the make target that comes with the Verilog-A model (not built yet).
+
+## Limits of the model
+
+The Verilog-A model of the amplifier is not built yet, so rows model_agreement and
+op1db_stretch have no value and the compression and linearity plots are missing. This
+section will give the model's agreement with the extracted transistors and what the model
+leaves out.
+
+## Layout
+
+Only the core of the macro is drawn so far. varline_core holds the eight gain cells, their
+off-state switches and the mode bias. The lines, chokes, terminations, port capacitors,
+cascode bias, control block and supply decoupling are still schematics, so the outline of
+the whole macro is not fixed, and this section describes the core alone.
+
+The mode bias sits at the left end of the core and the four pairs of gain cells to its
+right, each pair a forward cell followed by a reverse cell turned through 180 degrees. Line
+A's taps a1 to a4 are TopMetal1 bars on the lower edge, and line B's taps b1 to b4 are
+TopMetal1 bars on the upper edge of the cell row, each across the two pads of its pair. The
+control and reference ports (iref, modex, modeb, enf, enfb, enr and enrb) come up on Metal3
+to the upper edge above the mode bias. The rails (vcc, gnd, tap, cbf, cbr, clf and clr) are
+Metal4 tracks along a band through the middle of the cells and are labelled at the right
+end. `signoff run signoff/varline_core.toml` holds the core to zero DRC errors and an LVS
+match, and the extraction in the run of the performance table matched its schematic
+(build/signoff/varline/cells/varline_core/netgen.out).
+
+<!-- layout begin -->
+varline_core measures 1012.45 by 82.9 um. The size and the port labels below were read by
+`make datasheet` from build/layout/varline_core.gds, whose outline and labels match the
+layout that `signoff run` extracted (build/signoff/varline/cells/varline_core/flat.gds).
+Each position is that of the port's label, from the lower-left corner of the cell.
+
+| port | layer | x (um) | y (um) |
+|---|---|---|---|
+| a1 | TopMetal1 | 438.45 | 1.5 |
+| a2 | TopMetal1 | 602.45 | 1.5 |
+| a3 | TopMetal1 | 766.45 | 1.5 |
+| a4 | TopMetal1 | 930.45 | 1.5 |
+| b1 | TopMetal1 | 438.45 | 60.5 |
+| b2 | TopMetal1 | 602.45 | 60.5 |
+| b3 | TopMetal1 | 766.45 | 60.5 |
+| b4 | TopMetal1 | 930.45 | 60.5 |
+| cbf | Metal4 | 1009.95 | 40.5 |
+| cbr | Metal4 | 1009.95 | 21.5 |
+| tap | Metal4 | 1009.95 | 25.5 |
+| iref | Metal3 | 86 | 82.4 |
+| modex | Metal3 | 242 | 82.4 |
+| modeb | Metal3 | 246 | 82.4 |
+| enf | Metal3 | 290 | 82.4 |
+| enfb | Metal3 | 294 | 82.4 |
+| enr | Metal3 | 298 | 82.4 |
+| enrb | Metal3 | 266 | 82.4 |
+| clf | Metal4 | 1009.95 | 23.5 |
+| clr | Metal4 | 1009.95 | 38.5 |
+| vcc | Metal4 | 1009.95 | 13.5 |
+| gnd | Metal4 | 1009.95 | 31 |
+<!-- layout end -->
+
+![varline_core layout](layout.png)
+
+Drawn layout of varline_core, the GDS that `signoff run` extracts, rendered by `python3 layout/varline_core.py build/layout/varline_core.gds --png doc/layout.png` (`make layout` writes the GDS alone).
