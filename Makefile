@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff layout results datasheet crossings touchstone curves pending sim clean
+.PHONY: all setup test model signoff layout results datasheet crossings touchstone curves compression two-tone pending sim clean
 
 all: test signoff
 
@@ -21,8 +21,17 @@ $(VENV)/.done: requirements.txt
 test: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python -m pytest -q tests
 
+# Verilog-A cell model
+OPENVAF ?= openvaf
+MODEL_OSDI := build/model/varline_cell.osdi
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/varline_cell.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
 # whole sign-off on every configuration
-signoff: setup layout
+signoff: setup layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
@@ -79,6 +88,21 @@ curves: setup layout
 	$(call simulate,build/curves/supply,sp_full --corner tt --at vdd=$(SUPPLY_POINTS))
 	$(call simulate,build/curves/temperature,sp_full --corner tt --at temp=$(TEMPERATURE_POINTS))
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 doc/curves.py --corners build/curves/corners --supply build/curves/supply --temperature build/curves/temperature
+
+# model sweeps across the band, on the cell parameters that the model bench takes at each corner
+MODEL_RUN := build/model/run
+MODEL_SOURCES := model/varline_cell.va benches/model.py $(wildcard benches/model/*.sp) $(wildcard spice/*.spice) $(wildcard layout/*.py) signoff/varline.toml
+LINEARITY = PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 model/linearity.py --run $(MODEL_RUN) --cores $(CORES)
+
+$(MODEL_RUN)/command.txt: $(MODEL_SOURCES) | setup model
+	$(MAKE) layout
+	$(call simulate,$(MODEL_RUN),model --corner $(SPEC_CORNERS))
+
+compression: $(MODEL_RUN)/command.txt
+	$(LINEARITY) --work build/model/compression --command "make compression, on $$(cat $(MODEL_RUN)/command.txt)" compression
+
+two-tone: $(MODEL_RUN)/command.txt
+	$(LINEARITY) --work build/model/two_tone --command "make two-tone, on $$(cat $(MODEL_RUN)/command.txt)" two-tone
 
 pending:
 	@cat signoff/pending

@@ -51,7 +51,7 @@ def condition(row):
 def source(row, benches, drawn):
     bench = row["figure"].split(".")[0]
     if bench == MODEL_BENCH:
-        return "model", RUN_LABEL
+        return "model", f"{RUN_LABEL}, cells measured on the extracted layout"
     if bench not in benches:
         raise ResultsError(f"row {row['name']}: no bench {bench} in the configuration")
     if not drawn:

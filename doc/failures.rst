@@ -108,3 +108,32 @@ flatness reached 3.54 dB at slow_hot (limit 3 dB). Fix: the padding is gone. Pad
 with 13.40 dB at tt, 11.96 dB at slow_hot and a noise figure of 5.06 dB at slow_hot. Runs:
 ``signoff sim signoff/varline.toml sp_full noise --corner tt,slow_hot --samples 0``, on the
 extracted core.
+
+Stretch noise figure missed at slow_hot
+---------------------------------------
+
+The stretch row asks for 4.5 dB at 10 GHz. With the core extracted and 250 pH line
+sections it read 5.06 dB at slow_hot and 4.59 dB at fast_hot (4.08 dB at tt). Run:
+``signoff sim signoff/varline.toml sp_full sp_low noise --corner
+tt,slow_cold,slow_hot,fast_hot --samples 0``, on the extracted core.
+
+Cause. Splitting the output noise by device at slow_hot gave, in units of the source's own
+noise, 1.41 for the core, 0.68 for the input line's termination and 0.05 and 0.07 for the
+coils and the far termination. The lines were sized for about 100 fF a node, but the
+extracted core puts about 127 fF on a base line node (cell input, wiring and the off
+cell's collector), so the base line ran at about 44 ohm and a section turned only
+0.35 rad at 10 GHz. The termination's noise, carried back along line A and passed to
+line B by each cell, then added to about half of its in-phase sum over the four cells. The
+resistor is also at 105 C against the 290 K source. A linear hand model of the lines,
+fitted to this run and kept outside the project, showed that mismatching the termination
+lowers its noise little before the match gives way (0.60 at 100 ohm, with S11 at -8.5 dB).
+
+Attempt 1, kept. Every line section went from 250 to 400 pH and the end sections from 125
+to 200 pH, which puts the base line at about 56 ohm, near its termination, and turns a
+section through 0.45 rad at 10 GHz. The hand model expected 4.4 dB at slow_hot. Result:
+4.46 dB at slow_hot, 4.10 dB at fast_hot, 3.59 dB at tt and 3.16 dB at slow_cold, with the
+termination's share down to 0.48 and the core's to 1.20 at slow_hot. S21 at 10 GHz rose
+by about 1.6 dB at every corner and flatness fell to 0.95 dB at most, while the worst S22
+went from -16.5 to -12.9 dB (fast_hot) and S21 at 40 GHz rose from 14.6 to 17.4 dB at
+fast_hot, where mu stays above 2.5. Run: as above, after the change. The margin at
+slow_hot is 0.04 dB. Attempts 2 and 3 were not needed.

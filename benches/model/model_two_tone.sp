@@ -1,0 +1,28 @@
+Varline model bench, model amplifier with two tones
+
+.include setup.spice
+
+* tighter tolerance, so the third-order products stand well above the solver's error
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+* supply node at AC ground, the cells carry no bias current
+vcc vcc 0 0
+
+* two equal tones behind 50 ohm at the driven port, stepped by the setup's envelope
+bdrive drive 0 v = v(envelope)*(sin(2*pi*{flow}*time)+sin(2*pi*{fhigh}*time))
+bs1 s1 0 v = {w1}*v(drive)
+bs2 s2 0 v = {w2}*v(drive)
+rs1 s1 rf1 50
+rs2 s2 rf2 50
+xlines rf1 rf2 a1 a2 a3 a4 b1 b2 b3 b4 vcc 0 lines
+
+.control
+pre_osdi varline_cell.osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf1) v(rf2)
+tran 0.5p 36n 0 0.5p
+wrdata model_two_tone.txt v(rf1) v(rf2)
+.endc
+.end

@@ -80,8 +80,12 @@ testbench switches them with 10 ns edges.
 
 The RF ports are coupled through on-chip capacitors and carry no DC, so connect them directly
 to 50 ohm lines without a DC block. The match and gain rows hold for 50 ohm on both ports.
-The largest input level has not been characterized on transistors. The output 1 dB
-compression point comes from the model, which is not built yet.
+The largest signal is set by the cells' compression and by the collector-emitter rating of
+the HBTs, since the RF swing on the lines adds to the DC voltage that row vce_limit holds.
+Compression and intercept across the band come from the Verilog-A model (see Curves), and
+one transistor check at 10 GHz and tt gives the output power at which the peak
+collector-emitter voltage of a cell HBT reaches 1.5 V (doc/linearity.md). Keep the output
+below that level in service.
 
 ## Modes and switching
 
@@ -226,18 +230,68 @@ S21 at 10 GHz in full mode at typical process, against supply at 27 C and agains
 
 ![Compression at 10 GHz](compression.png)
 
-Output power and gain against input power at 10 GHz at the four corners, from the model, drawn by the make target that comes with the Verilog-A model (not built yet).
+Output power and gain against input power at 10 GHz at the four corners, from the model, with the transistor check at tt (extracted layout) as crosses, drawn by `make compression` on the model bench run that it makes with `signoff sim` in build/model/run. The table behind it is doc/compression.csv, and doc/compression_transistors.csv holds the transistor check.
 
 ![Linearity across the band](linearity_band.png)
 
-Output 1 dB compression point and two-tone intercept from 2 to 20 GHz, from the model, drawn by the make target that comes with the Verilog-A model (not built yet).
+Output 1 dB compression point and output third-order intercept from 2 to 20 GHz at the four corners, from the model, drawn by `make two-tone` after `make compression`. The tables behind it are doc/compression_points.csv and doc/two_tone.csv, summed up with the cell parameters of each corner in doc/linearity.md.
+
+## The Verilog-A model
+
+model/varline_cell.va describes one gain cell for system simulation, and `make model`
+compiles it with OpenVAF into build/model/varline_cell.osdi, which ngspice loads with
+`pre_osdi`. The cell is a voltage-controlled current source from its input node to its
+output node, compressed by tanh, behind a first-order lag, with a conductance and a
+capacitance on each side.
+
+| parameter | meaning |
+|---|---|
+| gm | small-signal transconductance, S |
+| isat | current at which the tanh saturates, A |
+| tau | time constant of the lag that gives the transconductance its phase at 10 GHz, s |
+| gin, cin | input conductance and capacitance, S and F |
+| gout, cout | output conductance and capacitance, S and F |
+
+The model amplifier is spice/lines.spice with its coils, exactly as in the transistor
+amplifier, and four cells of the direction in use, each with the parameters of its own
+position. Its supply node is held at AC ground, because the cells carry no bias.
+
+The parameters come from the model bench (benches/model.py), which `signoff run` runs at
+every corner on the same netlist as the transistor figures. It first simulates the whole
+amplifier to get S21 at 10 GHz and the DC voltage of each line node. It then instantiates
+the extracted core with its cascode bias and control, feeds each line node at that voltage
+and terminates it in 25 ohm, as the line does, and takes the two-port admittance of each
+cell position at 10 GHz from an 8-port S-parameter run. A cell's input and output
+admittance therefore include the wiring and the off cell of the other direction at its
+nodes. isat comes from a 10 GHz transient on cell 2 into the same 25 ohm terminations, with
+the drive held for 8 ns so that the bias under the cell settles, and matches the tanh to the
+compression there. The bench fails if any simulation fails or if gm, tau, a capacitance or
+the input conductance comes out negative. The parameters of each corner are in
+doc/linearity.md.
 
 ## Limits of the model
 
-The Verilog-A model of the amplifier is not built yet, so rows model_agreement and
-op1db_stretch have no value and the compression and linearity plots are missing. This
-section will give the model's agreement with the extracted transistors and what the model
-leaves out.
+Row model_agreement holds the model's S21 at 10 GHz to the extracted transistors at every
+corner, in both directions. The admittances are constants taken at 10 GHz, so away from
+10 GHz the model follows the transistors only as far as the cells behave as fixed
+capacitances and conductances, and that has not been checked. Use the Touchstone files of
+`make touchstone`, which come from the extracted layout, for small-signal work across the
+band.
+
+The tanh is fitted at one drive near the cell's 1 dB compression. The transistor cell
+compresses more softly than a tanh beyond that point, so deep in compression the model
+gives less output power than the transistors. Compare the model curves with the
+transistor check in the compression plot before you rely on the model past its 1 dB point.
+
+The model has no collector-emitter limit. The RF swing on line B adds to the DC
+collector-emitter voltage of the on cells' Q2 and of the off cells, and row vce_limit
+allows only 1.5 V. The transistor check in doc/linearity.md gives the output power at
+which the peak reaches 1.5 V at tt and 2.5 V. Above that power, or at 2.7 V where the DC
+headroom is smaller, the model still computes an output, but the macro is outside its
+ratings.
+
+The model covers full mode only, with the cell parameters of each corner. Low-power mode,
+the bias transients of dir and mode edges, start-up and noise are not modelled.
 
 ## Layout
 
