@@ -127,13 +127,15 @@ The project's own rows, from the same results:
 <!-- results end -->
 
 The schematic columns carry no wiring in the drawn core, so the gap between the two sets of
-columns is what the layout costs: about 1.5 dB of gain at 10 GHz and 0.3 dB of noise
-figure. The loop bench breaks its own copy of the mode bias and runs on the schematic in
-both sets. The stretch noise figure of 4.5 dB is missed at slow_hot in both.
+columns is what the layout costs. The loop bench breaks its own copy of the mode bias and
+runs on the schematic in both sets.
 
-No figure comes from the Verilog-A model, which is not built yet. signoff/pending lists
-every open item. The crossings of the supply, temperature and process ranges that CI does
-not run are in doc/crossings.rst, from `make crossings`.
+Rows model_agreement and op1db_stretch come from the Verilog-A model, whose cell parameters
+the model bench takes at each corner from the core of the same run, so the `signoff run`
+columns hold a model fitted to the extracted core. `make compression` and `make two-tone`
+sweep the model from 2 to 20 GHz, with one transistor check at 10 GHz (doc/linearity.md).
+signoff/pending lists every open item. The crossings of the supply, temperature and
+process ranges that CI does not run are in doc/crossings.rst, from `make crossings`.
 
 ## Use
 
@@ -148,13 +150,17 @@ make test      # the tests of the reduction package
 `make layout` draws the core into build/layout/varline_core.gds (make signoff does it
 first), `make crossings` runs the crossings outside CI, and `make results` rewrites the
 results tables below from the last whole run. `make datasheet` rewrites the tables of
-doc/datasheet.md from the same run and the drawn core.
+doc/datasheet.md from the same run and the drawn core. `make model` compiles the Verilog-A
+cell with OpenVAF (make signoff does it first), `make compression` and `make two-tone` run
+the model sweeps, `make curves` draws the datasheet's curves and `make touchstone` writes
+Touchstone files of every corner, mode and direction into build/touchstone.
 
 The sign-off needs the command `signoff`, which is installed on the machine and is not part
 of this project. Only a last line that reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure stands in signoff/pending. It also needs ngspice 45 and the IHP SG13G2
-PDK under `$PDK_ROOT`. The Python reduction package uses numpy and scikit-rf, which
-`make` installs into build/venv.
+PDK under `$PDK_ROOT`, and OpenVAF (`openvaf`) for the model. The Python reduction
+package uses numpy and scikit-rf, and the plots matplotlib, which `make` installs into
+build/venv.
 
 ## Layout of the project
 
@@ -162,8 +168,9 @@ PDK under `$PDK_ROOT`. The Python reduction package uses numpy and scikit-rf, wh
 |---|---|
 | spice/ | one block a file: coil, gain_cell, mode_bias, cascode_bias, control, lines, varline_core, periphery, varline |
 | layout/ | KLayout scripts of the drawn core and its mode bias |
-| benches/ | ngspice testbenches, one per bench of the sign-off, and the loop-gain command bench |
+| model/ | the Verilog-A gain cell and the script of the model's compression and two-tone sweeps |
+| benches/ | ngspice testbenches, one per bench of the sign-off, and the loop-gain and model command benches (the model's decks in benches/model/) |
 | rfreduce/ | reduces the benches' output files to S-parameters, mu, noise figure and worst cases |
 | signoff/ | sign-off configurations, the locked limits and the pending list; crossings/ holds the crossing corners |
 | tests/ | pytest tests of rfreduce, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review table, design failures, the crossings table and the scripts that generate tables |
+| doc/ | datasheet and its curves, the model's linearity tables, design review table, design failures, the crossings table and the scripts that generate tables and plots |

@@ -161,41 +161,41 @@ row ran.
 
 | row | parameter | condition | limit | typical (tt) | worst (where) | source |
 |---|---|---|---|---|---|---|
-| gain_typ | S21 at 10 GHz, full mode, worse direction, typical corner | tt | >= 10 dB | 13.4 dB | 13.4 dB (tt) | extracted layout, `signoff run` |
-| gain_fwd | S21 at 10 GHz, full mode, port 1 to port 2 | every corner | >= 10 dB | 13.4 dB | 11.96 dB (slow_hot) | extracted layout, `signoff run` |
-| gain_rev | S21 at 10 GHz, full mode, port 2 to port 1 | every corner | >= 10 dB | 13.4 dB | 11.96 dB (slow_hot) | extracted layout, `signoff run` |
-| flat_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, forward | every corner | <= 3 dB | 1.416 dB | 1.674 dB (slow_hot) | extracted layout, `signoff run` |
-| flat_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, reverse | every corner | <= 3 dB | 1.416 dB | 1.674 dB (slow_hot) | extracted layout, `signoff run` |
-| flat_low_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, forward | every corner | <= 3 dB | 1.28 dB | 1.555 dB (slow_hot) | extracted layout, `signoff run` |
-| flat_low_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, reverse | every corner | <= 3 dB | 1.28 dB | 1.555 dB (slow_hot) | extracted layout, `signoff run` |
-| s11_fwd | worst S11 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -17.61 dB | -15.63 dB (slow_hot) | extracted layout, `signoff run` |
-| s22_fwd | worst S22 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -17.68 dB | -16.46 dB (fast_hot) | extracted layout, `signoff run` |
-| s11_rev | worst S11 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -17.68 dB | -16.46 dB (fast_hot) | extracted layout, `signoff run` |
-| s22_rev | worst S22 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -17.61 dB | -15.63 dB (slow_hot) | extracted layout, `signoff run` |
-| nf_fwd | noise figure at 10 GHz, full mode, forward, source at 290 K | every corner | <= 5.5 dB | 4.078 dB | 5.06 dB (slow_hot) | extracted layout, `signoff run` |
-| nf_rev | noise figure at 10 GHz, full mode, reverse, source at 290 K | every corner | <= 5.5 dB | 4.078 dB | 5.06 dB (slow_hot) | extracted layout, `signoff run` |
-| nf_fwd_stretch | stretch noise figure at 10 GHz, forward | every corner | <= 4.5 dB, stretch | 4.078 dB | 5.06 dB (slow_hot), stretch missed | extracted layout, `signoff run` |
-| nf_rev_stretch | stretch noise figure at 10 GHz, reverse | every corner | <= 4.5 dB, stretch | 4.078 dB | 5.06 dB (slow_hot), stretch missed | extracted layout, `signoff run` |
-| drift_fwd | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, forward | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4947 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
-| drift_rev | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, reverse | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4947 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
+| gain_typ | S21 at 10 GHz, full mode, worse direction, typical corner | tt | >= 10 dB | 15.04 dB | 15.04 dB (tt) | extracted layout, `signoff run` |
+| gain_fwd | S21 at 10 GHz, full mode, port 1 to port 2 | every corner | >= 10 dB | 15.04 dB | 13.57 dB (slow_hot) | extracted layout, `signoff run` |
+| gain_rev | S21 at 10 GHz, full mode, port 2 to port 1 | every corner | >= 10 dB | 15.04 dB | 13.57 dB (slow_hot) | extracted layout, `signoff run` |
+| flat_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, forward | every corner | <= 3 dB | 0.48 dB | 0.9451 dB (fast_hot) | extracted layout, `signoff run` |
+| flat_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, reverse | every corner | <= 3 dB | 0.48 dB | 0.9451 dB (fast_hot) | extracted layout, `signoff run` |
+| flat_low_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, forward | every corner | <= 3 dB | 0.4592 dB | 0.9368 dB (fast_hot) | extracted layout, `signoff run` |
+| flat_low_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, reverse | every corner | <= 3 dB | 0.4592 dB | 0.9368 dB (fast_hot) | extracted layout, `signoff run` |
+| s11_fwd | worst S11 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -15.47 dB | -14.78 dB (slow_hot) | extracted layout, `signoff run` |
+| s22_fwd | worst S22 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -15.11 dB | -12.91 dB (fast_hot) | extracted layout, `signoff run` |
+| s11_rev | worst S11 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -15.11 dB | -12.91 dB (fast_hot) | extracted layout, `signoff run` |
+| s22_rev | worst S22 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -15.47 dB | -14.78 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_fwd | noise figure at 10 GHz, full mode, forward, source at 290 K | every corner | <= 5.5 dB | 3.589 dB | 4.458 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_rev | noise figure at 10 GHz, full mode, reverse, source at 290 K | every corner | <= 5.5 dB | 3.589 dB | 4.458 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_fwd_stretch | stretch noise figure at 10 GHz, forward | every corner | <= 4.5 dB, stretch | 3.589 dB | 4.458 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_rev_stretch | stretch noise figure at 10 GHz, reverse | every corner | <= 4.5 dB, stretch | 3.589 dB | 4.458 dB (slow_hot) | extracted layout, `signoff run` |
+| drift_fwd | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, forward | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4795 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
+| drift_rev | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, reverse | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4795 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
 | low_current_fwd | supply current, low-power over full mode, forward | every corner | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | extracted layout, `signoff run` |
 | low_current_rev | supply current, low-power over full mode, reverse | every corner | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | extracted layout, `signoff run` |
-| low_gain_fwd | S21 at 10 GHz, low-power mode, forward | every corner | >= 4.5 dB | 10.12 dB | 8.617 dB (slow_hot) | extracted layout, `signoff run` |
-| low_gain_rev | S21 at 10 GHz, low-power mode, reverse | every corner | >= 4.5 dB | 10.12 dB | 8.617 dB (slow_hot) | extracted layout, `signoff run` |
+| low_gain_fwd | S21 at 10 GHz, low-power mode, forward | every corner | >= 4.5 dB | 11.75 dB | 10.21 dB (slow_hot) | extracted layout, `signoff run` |
+| low_gain_rev | S21 at 10 GHz, low-power mode, reverse | every corner | >= 4.5 dB | 11.75 dB | 10.21 dB (slow_hot) | extracted layout, `signoff run` |
 | power_fwd | supply power, full mode, forward, typical | tt | <= 90 mW | 47.73 mW | 47.73 mW (tt) | extracted layout, `signoff run` |
 | power_rev | supply power, full mode, reverse, typical | tt | <= 90 mW | 47.73 mW | 47.73 mW (tt) | extracted layout, `signoff run` |
-| mu_full_fwd | smallest mu from 0.1 to 40 GHz, full mode, forward | every corner | >= 1 | 1.111 | 1.091 (fast_hot) | extracted layout, `signoff run` |
-| mu_full_rev | smallest mu from 0.1 to 40 GHz, full mode, reverse | every corner | >= 1 | 1.111 | 1.091 (fast_hot) | extracted layout, `signoff run` |
-| mu_low_fwd | smallest mu from 0.1 to 40 GHz, low-power mode, forward | every corner | >= 1 | 1.111 | 1.091 (fast_hot) | extracted layout, `signoff run` |
-| mu_low_rev | smallest mu from 0.1 to 40 GHz, low-power mode, reverse | every corner | >= 1 | 1.111 | 1.092 (fast_hot) | extracted layout, `signoff run` |
-| startup_time | from the start of a 1 us supply ramp until the supply current stays within 2% of its final value, worse mode | every corner | <= 10 us | 1.005 us | 1.011 us (slow_cold) | extracted layout, `signoff run` |
+| mu_full_fwd | smallest mu from 0.1 to 40 GHz, full mode, forward | every corner | >= 1 | 1.121 | 1.099 (fast_hot) | extracted layout, `signoff run` |
+| mu_full_rev | smallest mu from 0.1 to 40 GHz, full mode, reverse | every corner | >= 1 | 1.121 | 1.1 (fast_hot) | extracted layout, `signoff run` |
+| mu_low_fwd | smallest mu from 0.1 to 40 GHz, low-power mode, forward | every corner | >= 1 | 1.121 | 1.099 (fast_hot) | extracted layout, `signoff run` |
+| mu_low_rev | smallest mu from 0.1 to 40 GHz, low-power mode, reverse | every corner | >= 1 | 1.121 | 1.1 (fast_hot) | extracted layout, `signoff run` |
+| startup_time | from the start of a 1 us supply ramp until the supply current stays within 2% of its final value, worse mode | every corner | <= 10 us | 1.006 us | 1.011 us (slow_cold) | extracted layout, `signoff run` |
 | startup_bias | PTAT stage current at the end of a 1 us and of a 1 ms supply ramp, the smaller, both modes | every corner | >= 1 uA | 24.33 uA | 18.71 uA (slow_cold) | extracted layout, `signoff run` |
 | vce_limit | largest DC collector-emitter voltage of any HBT in on and off cells, both directions and modes | every corner at 2.7 V | <= 1.5 V | 1.394 V (vdd=2.7) | 1.398 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
 | vce_mismatch | collector-emitter limit under mismatch | 10 mismatch samples of tt at 2.7 V | <= 1.5 V |  | 1.397 V (tt vdd=2.7 sample 7) | extracted layout, `signoff run` |
-| gain_mismatch | S21 at 10 GHz, full mode, worse direction, under mismatch | 10 mismatch samples of tt | >= 10 dB |  | 13.14 dB (tt sample 10) | extracted layout, `signoff run` |
+| gain_mismatch | S21 at 10 GHz, full mode, worse direction, under mismatch | 10 mismatch samples of tt | >= 10 dB |  | 14.77 dB (tt sample 10) | extracted layout, `signoff run` |
 | low_current_mismatch | low-power current ratio, worse direction, under mismatch | 10 mismatch samples of tt | <= 0.55 |  | 0.4924 (tt sample 3) | extracted layout, `signoff run` |
-| model_agreement | \|S21 model - S21 transistors\| at 10 GHz, full mode, worse direction | every corner | <= 1 dB | no value yet | no value yet (open, in signoff/pending) | model, not run yet |
-| op1db_stretch | output 1 dB compression point at 10 GHz from the model, worse direction | every corner | >= 0 dBm, stretch | no value yet | no value yet (stretch not measured) | model, not run yet |
+| model_agreement | \|S21 model - S21 transistors\| at 10 GHz, full mode, worse direction | every corner | <= 1 dB | 0.05472 dB | 0.0689 dB (slow_cold) | model, `signoff run`, cells measured on the extracted layout |
+| op1db_stretch | output 1 dB compression point at 10 GHz from the model, worse direction | every corner | >= 0 dBm, stretch | 5.969 dBm | 4.13 dBm (slow_cold) | model, `signoff run`, cells measured on the extracted layout |
 
 The project's own rows, from the same run:
 
@@ -203,10 +203,10 @@ The project's own rows, from the same run:
 |---|---|---|---|---|---|---|
 | helper_phase_margin | phase margin of the beta-helper loop, broken at the base of xqh, worse of full and low-power mode, schematic | every corner | >= 45 deg | 68.38 deg | 64.28 deg (fast_hot) | schematic, `signoff run` (bench loop) |
 | ptat_loop_gain | largest gain of the PTAT loop, broken at the gate of xmpa, wherever its phase is 180 deg (DC included), both modes, schematic | every corner | <= -6 dB | -9.566 dB | -9.501 dB (slow_hot) | schematic, `signoff run` (bench loop) |
-| iref_step_overshoot | overshoot of the supply current after a 100 to 110 uA iref step, with 0, 10 and 50 pF on the pin, in percent, so the bias follows its reference without ringing | every corner | <= 10 | 0.3555 | 0.3555 (tt) | extracted layout, `signoff run` |
+| iref_step_overshoot | overshoot of the supply current after a 100 to 110 uA iref step, with 0, 10 and 50 pF on the pin, in percent, so the bias follows its reference without ringing | every corner | <= 10 | 0.2063 | 0.2063 (tt) | extracted layout, `signoff run` |
 | bias_vce | largest DC collector-emitter voltage of any bias npn13G2, all four states | every corner at 2.7 V | <= 1.5 V | 1.351 V (vdd=2.7) | 1.356 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
-| q2_headroom | smallest on-cell cascode VCE, the lower end of the HBT model's valid range | every corner | >= 0.4 V | 0.8521 V | 0.7776 V (slow_hot) | extracted layout, `signoff run` |
-| q1_headroom | smallest on-cell input-device VCE, so Q1's collector-base junction stays reverse biased | every corner | >= 0.9 V | 1.147 V | 0.9924 V (slow_hot) | extracted layout, `signoff run` |
+| q2_headroom | smallest on-cell cascode VCE, the lower end of the HBT model's valid range | every corner | >= 0.4 V | 0.8301 V | 0.7544 V (slow_hot) | extracted layout, `signoff run` |
+| q1_headroom | smallest on-cell input-device VCE, so Q1's collector-base junction stays reverse biased | every corner | >= 0.9 V | 1.147 V | 0.9923 V (slow_hot) | extracted layout, `signoff run` |
 | toggle_vce | peak collector-emitter voltage of every cell HBT across both dir edges and both mode edges | every corner at 2.7 V | <= 1.5 V | 1.425 V (vdd=2.7) | 1.444 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
 | ramp_vce | peak collector-emitter voltage of every cell HBT during the 1 us and 1 ms supply ramps, both modes | every corner at 2.7 V | <= 1.5 V | 1.41 V (vdd=2.7) | 1.42 V (slow_hot vdd=2.7) | extracted layout, `signoff run` |
 | iref_headroom | vcc less the iref pin voltage, left to the user's current source | every corner | >= 1.2 V | 1.611 V | 1.328 V (slow_cold) | extracted layout, `signoff run` |
@@ -222,7 +222,7 @@ S21, S11 and S22 from 0.1 to 40 GHz at the four corners, both modes and both dir
 
 ![Noise figure against frequency](noise_figure.png)
 
-Noise figure from 2 to 20 GHz at the four corners, both directions, extracted layout, drawn by `make curves` from the noise runs that it makes with `signoff sim` in build/curves/.
+Noise figure from 2 to 20 GHz at the four corners, both directions, extracted layout, drawn by `make curves` from the noise runs that it makes with `signoff sim` in build/curves/. The specification judges the noise figure at 10 GHz. It rises toward 2 GHz, where the noise of the input line's termination adds more nearly in phase over the four cells, so check the low end of the curve if your system needs its noise figure there.
 
 ![Gain against supply and temperature](gain_supply_temperature.png)
 
@@ -278,10 +278,13 @@ capacitances and conductances, and that has not been checked. Use the Touchstone
 `make touchstone`, which come from the extracted layout, for small-signal work across the
 band.
 
-The tanh is fitted at one drive near the cell's 1 dB compression. The transistor cell
-compresses more softly than a tanh beyond that point, so deep in compression the model
-gives less output power than the transistors. Compare the model curves with the
-transistor check in the compression plot before you rely on the model past its 1 dB point.
+The tanh is fitted to one cell near its 1 dB compression, driven into 25 ohm as a line node
+loads it. In the amplifier the currents of the four cells add on line B, so the collector
+swing at the last cells is larger than in the cell bench, and the cascodes and the collector
+line limit earlier than one cell does. The transistor check in doc/linearity.md therefore
+reaches 1 dB compression at a lower output power than the model at tt. Read the model's
+compression points and intercepts as optimistic by that difference, and compare the model
+curves with the transistor crosses in the compression plot before you rely on them.
 
 The model has no collector-emitter limit. The RF swing on line B adds to the DC
 collector-emitter voltage of the on cells' Q2 and of the off cells, and row vce_limit
