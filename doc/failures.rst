@@ -137,3 +137,29 @@ by about 1.6 dB at every corner and flatness fell to 0.95 dB at most, while the 
 went from -16.5 to -12.9 dB (fast_hot) and S21 at 40 GHz rose from 14.6 to 17.4 dB at
 fast_hot, where mu stays above 2.5. Run: as above, after the change. The margin at
 slow_hot is 0.04 dB. Attempts 2 and 3 were not needed.
+
+Model bench read the cell's compression before its bias settled
+----------------------------------------------------------------
+
+The first cell transient stepped the 10 GHz drive every 2 ns and read the last nanosecond
+of each step. A drive held for 14 ns showed that the gain keeps falling for about 6 ns
+after a step, because the base feed and the rail under the cell move with the rectified
+drive, so the 2 ns steps gave 1.29 dB where the settled cell gives 1.40 dB (tt, 157 mV).
+Fix: the bench holds one drive for 8 ns after a 2 ns small-signal step, reads the last
+2 ns, and fails if those differ from the 2 ns before them by more than 0.1 dB. Run: the
+model bench by hand at tt on the extracted core, before it was in the configuration.
+
+The same bench's first operating point did not converge (gmin and source stepping both
+failed) with the core, cascode bias and control at the bench's own top level, although an
+AC deck with the same circuit had converged. Fix: the bench takes every node of the core,
+cascode bias and control from the amplifier's own operating point as nodesets.
+
+Model compression point above the transistors'
+----------------------------------------------
+
+The model's output 1 dB compression point at 10 GHz and tt lies above the transistor
+amplifier's, because the tanh is fitted to one cell into 25 ohm while in the amplifier the
+four cells' currents add on line B and swing the last collectors further. The stretch row
+op1db_stretch is taken from the model as the specification asks, and doc/linearity.md
+gives both figures from `make compression`. Not fixed: fitting isat to the whole amplifier
+would no longer take the cell parameters from a cell bench.

@@ -224,8 +224,15 @@ def pyplot():
 
 
 def save(figure, path):
-    figure.savefig(path, dpi=100)
-    progress(f"wrote {path.relative_to(ROOT)}")
+    import io
+
+    from PIL import Image
+
+    # cut the palette to keep the file small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    Image.open(buffer).convert("RGB").quantize(64, dither=Image.Dither.NONE).save(path, optimize=True)
+    progress(f"wrote {path.relative_to(ROOT)}, {path.stat().st_size // 1024} kB")
 
 
 def plot_compression(rows, check, command):
