@@ -1,5 +1,6 @@
 """Helpers shared by the rfreduce tests"""
 
+import importlib.util
 import math
 import shutil
 import subprocess
@@ -106,3 +107,11 @@ def brute_force_mu(s11, s12, s21, s22, points=200000):
     gamma_in = np.exp(1j * theta)
     delta = s11 * s22 - s12 * s21
     return float(np.min(np.abs(gamma_in - s11) / np.abs(s22 * gamma_in - delta)))
+
+
+def load_bench(name):
+    """Import a command bench of benches/ by its file name."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,24 +1,16 @@
 """Loop gain from a voltage and a current injection"""
 
 import cmath
-import importlib.util
 import math
 
 import pytest
 
-from support import CASES, ROOT
+from support import CASES, load_bench
 
 LOOP = {"name": "loop", "probe": "vprobe", "inject": "iprobe", "x": "x", "y": "y"}
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("loop_gain", ROOT / "benches" / "loop_gain.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = load_bench("loop_gain")
 
 
 def run_case(case, folder):

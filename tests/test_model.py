@@ -1,6 +1,5 @@
 """Tests of the model bench's reductions and of the Verilog-A cell"""
 
-import importlib.util
 import math
 import shutil
 import subprocess
@@ -8,19 +7,12 @@ import subprocess
 import numpy as np
 import pytest
 
-from support import CASES, ROOT
+from support import CASES, ROOT, load_bench
 
 KNOWN = {"gm": 50e-3, "tau": 2.2e-12, "gin": 0.36e-3, "cin": 104e-15, "gout": 0.27e-3, "cout": 90e-15}
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = load_bench("model")
 
 
 @pytest.fixture(scope="module")
