@@ -73,41 +73,41 @@ own supply and temperature unless the row names other ones.
 
 | row | limit | value at tt, `signoff run` (extracted varline_core) | worst (where), `signoff run` (extracted varline_core) | status, `signoff run` (extracted varline_core) | value at tt, `signoff sim --schematic` | worst (where), `signoff sim --schematic` | status, `signoff sim --schematic` |
 |---|---|---|---|---|---|---|---|
-| gain_typ | >= 10 dB | 13.4 dB | 13.4 dB (tt) | met | 14.9 dB | 14.9 dB (tt) | met |
-| gain_fwd | >= 10 dB | 13.4 dB | 11.96 dB (slow_hot) | met | 14.9 dB | 13.72 dB (slow_hot) | met |
-| gain_rev | >= 10 dB | 13.4 dB | 11.96 dB (slow_hot) | met | 14.9 dB | 13.72 dB (slow_hot) | met |
-| flat_fwd | <= 3 dB | 1.416 dB | 1.674 dB (slow_hot) | met | 0.4712 dB | 1.129 dB (fast_hot) | met |
-| flat_rev | <= 3 dB | 1.416 dB | 1.674 dB (slow_hot) | met | 0.4711 dB | 1.128 dB (fast_hot) | met |
-| flat_low_fwd | <= 3 dB | 1.28 dB | 1.555 dB (slow_hot) | met | 0.4506 dB | 1.141 dB (fast_hot) | met |
-| flat_low_rev | <= 3 dB | 1.28 dB | 1.555 dB (slow_hot) | met | 0.4506 dB | 1.141 dB (fast_hot) | met |
-| s11_fwd | <= -7 dB | -17.61 dB | -15.63 dB (slow_hot) | met | -17.61 dB | -16.75 dB (slow_hot) | met |
-| s22_fwd | <= -7 dB | -17.68 dB | -16.46 dB (fast_hot) | met | -14.46 dB | -11.75 dB (fast_hot) | met |
-| s11_rev | <= -7 dB | -17.68 dB | -16.46 dB (fast_hot) | met | -14.46 dB | -11.75 dB (fast_hot) | met |
-| s22_rev | <= -7 dB | -17.61 dB | -15.63 dB (slow_hot) | met | -17.61 dB | -16.76 dB (slow_hot) | met |
-| nf_fwd | <= 5.5 dB | 4.078 dB | 5.06 dB (slow_hot) | met | 3.935 dB | 4.781 dB (slow_hot) | met |
-| nf_rev | <= 5.5 dB | 4.078 dB | 5.06 dB (slow_hot) | met | 3.935 dB | 4.781 dB (slow_hot) | met |
-| nf_fwd_stretch | <= 4.5 dB | 4.078 dB | 5.06 dB (slow_hot) | stretch missed | 3.935 dB | 4.781 dB (slow_hot) | stretch missed |
-| nf_rev_stretch | <= 4.5 dB | 4.078 dB | 5.06 dB (slow_hot) | stretch missed | 3.935 dB | 4.781 dB (slow_hot) | stretch missed |
-| drift_fwd | <= 1.5 dB | 0 dB | 0.4947 dB (tt temp=105 vdd=2.3) | met | 0 dB | 0.4487 dB (tt temp=105 vdd=2.3) | met |
-| drift_rev | <= 1.5 dB | 0 dB | 0.4947 dB (tt temp=105 vdd=2.3) | met | 0 dB | 0.4487 dB (tt temp=105 vdd=2.3) | met |
+| gain_typ | >= 10 dB | 15.04 dB | 15.04 dB (tt) | met | 16 dB | 16 dB (tt) | met |
+| gain_fwd | >= 10 dB | 15.04 dB | 13.57 dB (slow_hot) | met | 16 dB | 14.84 dB (slow_hot) | met |
+| gain_rev | >= 10 dB | 15.04 dB | 13.57 dB (slow_hot) | met | 16 dB | 14.84 dB (slow_hot) | met |
+| flat_fwd | <= 3 dB | 0.48 dB | 0.9451 dB (fast_hot) | met | 1.565 dB | 2.376 dB (fast_hot) | met |
+| flat_rev | <= 3 dB | 0.48 dB | 0.9451 dB (fast_hot) | met | 1.565 dB | 2.376 dB (fast_hot) | met |
+| flat_low_fwd | <= 3 dB | 0.4592 dB | 0.9368 dB (fast_hot) | met | 1.562 dB | 2.428 dB (fast_hot) | met |
+| flat_low_rev | <= 3 dB | 0.4592 dB | 0.9368 dB (fast_hot) | met | 1.562 dB | 2.428 dB (fast_hot) | met |
+| s11_fwd | <= -7 dB | -15.47 dB | -14.78 dB (slow_hot) | met | -11 dB | -9.586 dB (fast_hot) | met |
+| s22_fwd | <= -7 dB | -15.11 dB | -12.91 dB (fast_hot) | met | -8.489 dB | -7.26 dB (fast_hot) | met |
+| s11_rev | <= -7 dB | -15.11 dB | -12.91 dB (fast_hot) | met | -8.489 dB | -7.26 dB (fast_hot) | met |
+| s22_rev | <= -7 dB | -15.47 dB | -14.78 dB (slow_hot) | met | -11 dB | -9.586 dB (fast_hot) | met |
+| nf_fwd | <= 5.5 dB | 3.589 dB | 4.458 dB (slow_hot) | met | 3.776 dB | 4.542 dB (slow_hot) | met |
+| nf_rev | <= 5.5 dB | 3.589 dB | 4.458 dB (slow_hot) | met | 3.776 dB | 4.542 dB (slow_hot) | met |
+| nf_fwd_stretch | <= 4.5 dB | 3.589 dB | 4.458 dB (slow_hot) | met | 3.776 dB | 4.542 dB (slow_hot) | stretch missed |
+| nf_rev_stretch | <= 4.5 dB | 3.589 dB | 4.458 dB (slow_hot) | met | 3.776 dB | 4.542 dB (slow_hot) | stretch missed |
+| drift_fwd | <= 1.5 dB | 0 dB | 0.4795 dB (tt temp=105 vdd=2.3) | met | 0 dB | 0.4204 dB (tt temp=105 vdd=2.3) | met |
+| drift_rev | <= 1.5 dB | 0 dB | 0.4795 dB (tt temp=105 vdd=2.3) | met | 0 dB | 0.4205 dB (tt temp=105 vdd=2.3) | met |
 | low_current_fwd | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | met | 0.4826 | 0.4851 (slow_cold) | met |
 | low_current_rev | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | met | 0.4826 | 0.4851 (slow_cold) | met |
-| low_gain_fwd | >= 4.5 dB | 10.12 dB | 8.617 dB (slow_hot) | met | 11.66 dB | 10.44 dB (slow_hot) | met |
-| low_gain_rev | >= 4.5 dB | 10.12 dB | 8.617 dB (slow_hot) | met | 11.66 dB | 10.44 dB (slow_hot) | met |
+| low_gain_fwd | >= 4.5 dB | 11.75 dB | 10.21 dB (slow_hot) | met | 12.74 dB | 11.54 dB (slow_hot) | met |
+| low_gain_rev | >= 4.5 dB | 11.75 dB | 10.21 dB (slow_hot) | met | 12.74 dB | 11.54 dB (slow_hot) | met |
 | power_fwd | <= 90 mW | 47.73 mW | 47.73 mW (tt) | met | 47.73 mW | 47.73 mW (tt) | met |
 | power_rev | <= 90 mW | 47.73 mW | 47.73 mW (tt) | met | 47.73 mW | 47.73 mW (tt) | met |
-| mu_full_fwd | >= 1 | 1.111 | 1.091 (fast_hot) | met | 1.111 | 1.091 (fast_hot) | met |
-| mu_full_rev | >= 1 | 1.111 | 1.091 (fast_hot) | met | 1.111 | 1.091 (fast_hot) | met |
-| mu_low_fwd | >= 1 | 1.111 | 1.091 (fast_hot) | met | 1.111 | 1.091 (fast_hot) | met |
-| mu_low_rev | >= 1 | 1.111 | 1.092 (fast_hot) | met | 1.111 | 1.092 (fast_hot) | met |
-| startup_time | <= 10 us | 1.005 us | 1.011 us (slow_cold) | met | 1.003 us | 1.005 us (slow_cold) | met |
+| mu_full_fwd | >= 1 | 1.121 | 1.099 (fast_hot) | met | 1.121 | 1.099 (fast_hot) | met |
+| mu_full_rev | >= 1 | 1.121 | 1.1 (fast_hot) | met | 1.121 | 1.1 (fast_hot) | met |
+| mu_low_fwd | >= 1 | 1.121 | 1.099 (fast_hot) | met | 1.121 | 1.1 (fast_hot) | met |
+| mu_low_rev | >= 1 | 1.121 | 1.1 (fast_hot) | met | 1.121 | 1.1 (fast_hot) | met |
+| startup_time | <= 10 us | 1.006 us | 1.011 us (slow_cold) | met | 1.003 us | 1.005 us (slow_cold) | met |
 | startup_bias | >= 1 uA | 24.33 uA | 18.71 uA (slow_cold) | met | 24.33 uA | 18.71 uA (slow_cold) | met |
 | vce_limit | <= 1.5 V | 1.394 V (vdd=2.7) | 1.398 V (slow_cold vdd=2.7) | met | 1.394 V (vdd=2.7) | 1.398 V (slow_cold vdd=2.7) | met |
 | vce_mismatch | <= 1.5 V |  | 1.397 V (tt vdd=2.7 sample 7) | met |  | 1.4 V (tt vdd=2.7 sample 8) | met |
-| gain_mismatch | >= 10 dB |  | 13.14 dB (tt sample 10) | met |  | 14.15 dB (tt sample 7) | met |
+| gain_mismatch | >= 10 dB |  | 14.77 dB (tt sample 10) | met |  | 15.24 dB (tt sample 7) | met |
 | low_current_mismatch | <= 0.55 |  | 0.4924 (tt sample 3) | met |  | 0.4906 (tt sample 4) | met |
-| model_agreement | <= 1 dB |  |  | open, in signoff/pending |  |  | open, in signoff/pending |
-| op1db_stretch | >= 0 dBm |  |  | stretch not measured |  |  | stretch not measured |
+| model_agreement | <= 1 dB | 0.05472 dB | 0.0689 dB (slow_cold) | met | 0.008821 dB | 0.01632 dB (fast_hot) | met |
+| op1db_stretch | >= 0 dBm | 5.969 dBm | 4.13 dBm (slow_cold) | met | 6.175 dBm | 4.709 dBm (slow_cold) | met |
 
 The project's own rows, from the same results:
 
@@ -115,12 +115,12 @@ The project's own rows, from the same results:
 |---|---|---|---|---|---|---|---|
 | helper_phase_margin | >= 45 deg | 68.38 deg | 64.28 deg (fast_hot) | met | 68.38 deg | 64.28 deg (fast_hot) | met |
 | ptat_loop_gain | <= -6 dB | -9.566 dB | -9.501 dB (slow_hot) | met | -9.566 dB | -9.501 dB (slow_hot) | met |
-| iref_step_overshoot | <= 10 | 0.3555 | 0.3555 (tt) | met | 0.2063 | 0.2063 (tt) | met |
+| iref_step_overshoot | <= 10 | 0.2063 | 0.2063 (tt) | met | 0.1413 | 0.1413 (tt) | met |
 | bias_vce | <= 1.5 V | 1.351 V (vdd=2.7) | 1.356 V (slow_cold vdd=2.7) | met | 1.351 V (vdd=2.7) | 1.356 V (slow_cold vdd=2.7) | met |
-| q2_headroom | >= 0.4 V | 0.8521 V | 0.7776 V (slow_hot) | met | 0.8521 V | 0.7776 V (slow_hot) | met |
-| q1_headroom | >= 0.9 V | 1.147 V | 0.9924 V (slow_hot) | met | 1.147 V | 0.9924 V (slow_hot) | met |
+| q2_headroom | >= 0.4 V | 0.8301 V | 0.7544 V (slow_hot) | met | 0.8301 V | 0.7544 V (slow_hot) | met |
+| q1_headroom | >= 0.9 V | 1.147 V | 0.9923 V (slow_hot) | met | 1.147 V | 0.9923 V (slow_hot) | met |
 | toggle_vce | <= 1.5 V | 1.425 V (vdd=2.7) | 1.444 V (slow_cold vdd=2.7) | met | 1.426 V (vdd=2.7) | 1.444 V (slow_cold vdd=2.7) | met |
-| ramp_vce | <= 1.5 V | 1.41 V (vdd=2.7) | 1.42 V (slow_hot vdd=2.7) | met | 1.41 V (vdd=2.7) | 1.42 V (slow_hot vdd=2.7) | met |
+| ramp_vce | <= 1.5 V | 1.41 V (vdd=2.7) | 1.42 V (slow_hot vdd=2.7) | met | 1.41 V (vdd=2.7) | 1.419 V (slow_hot vdd=2.7) | met |
 | iref_headroom | >= 1.2 V | 1.611 V | 1.328 V (slow_cold) | met | 1.611 V | 1.328 V (slow_cold) | met |
 | startup_ptat_state | <= 5 | 0 | 0 (tt) | met | 0 | 0 (tt) | met |
 | startup_cell_state | <= 5 | 0 | 0 (tt) | met | 0 | 0 (tt) | met |
@@ -128,7 +128,9 @@ The project's own rows, from the same results:
 
 The schematic columns carry no wiring in the drawn core, so the gap between the two sets of
 columns is what the layout costs. The loop bench breaks its own copy of the mode bias and
-runs on the schematic in both sets.
+runs on the schematic in both sets. The line sections were sized for the extracted line
+nodes (doc/failures.rst), which is why the stretch noise figure is met with the core
+extracted and missed at slow_hot on the schematic.
 
 Rows model_agreement and op1db_stretch come from the Verilog-A model, whose cell parameters
 the model bench takes at each corner from the core of the same run, so the `signoff run`
