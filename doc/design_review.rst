@@ -6,7 +6,9 @@ finding below was worked as a concrete case before any design work. The table ke
 finding, its severity, the fix taken in the circuit, and the bench or row that covers it.
 Rows 12 to 14 are cases from a second reading of the plan, entered here because they held.
 Rows 15 to 21 are cases found in the landed amplifier, by simulation or by reading its
-netlists, each run with the shortest bench that shows it before it was fixed.
+netlists, each run with the shortest bench that shows it before it was fixed. Row 22 is a
+case from the reading of the plan for the drawn core and the model, entered when the model
+landed.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +172,15 @@ netlists, each run with the shortest bench that shows it before it was fixed.
      - serious
      - Every npn13G2v has le=1u, and the bias corners were closed again on that device.
      - LVS of varline_core; rows low_current_*, startup_* and core_current at every corner.
+   * - 22
+     - Once the core is drawn and flat, a one-cell bench on the schematic gain_cell fits the
+       model to a netlist that the amplifier no longer uses, and a DC drive sweep never
+       compresses a cell whose input is coupled through Cb.
+     - serious
+     - The model bench instantiates the extracted core with its cascode bias and control at
+       its own top level, takes each cell position's two-port admittance at 10 GHz with every
+       line node at its amplifier DC voltage and terminated in 25 ohm, and takes isat from a
+       10 GHz transient on cell 2 into the same terminations, held until the bias settles.
+     - Row model_agreement at every corner, 0.069 dB at most (slow_cold), in ``signoff run
+       signoff/varline.toml`` with the core extracted; tests/test_model.py recovers known
+       parameters of the Verilog-A cell through the same reduction.
