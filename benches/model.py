@@ -173,6 +173,29 @@ def fundamental(time, values, window, frequency=FREQUENCY):
     return 2 * np.trapezoid(phasor, t) / (stop - start)
 
 
+def available_emf(dbm):
+    """Peak EMF of a PORT_Z0 source that offers this power."""
+    return math.sqrt(8 * PORT_Z0 * 1e-3 * 10 ** (dbm / 10))
+
+
+def power_dbm(amplitude):
+    """Power of a peak voltage across PORT_Z0."""
+    return 10 * math.log10(amplitude**2 / (2 * PORT_Z0) / 1e-3)
+
+
+def output_compression_point(table):
+    """Output power where the gain has fallen COMPRESSION_DB below the first row's, or None.
+
+    Rows are (input dBm, output dBm, gain dB), in rising input power.
+    """
+    drop = [table[0][2] - gain for _, _, gain in table]
+    for k in range(1, len(drop)):
+        if drop[k - 1] < COMPRESSION_DB <= drop[k]:
+            share = (COMPRESSION_DB - drop[k - 1]) / (drop[k] - drop[k - 1])
+            return table[k - 1][1] + share * (table[k][1] - table[k - 1][1])
+    return None
+
+
 def windows(count, step_time, window):
     return [((k + 1) * step_time - window, (k + 1) * step_time) for k in range(count)]
 
@@ -323,7 +346,7 @@ def cell_saturation(folder, header, netlist, direction, bias, guess, cell):
 
     # the tanh drive that loses as much gain
     ratio = 10 ** (-compression / 20)
-    return cell["y21_ms"] * 1e-3 * drive / tanh_compression_point(ratio), drive
+    return cell["y21_ms"] * 1e-3 * drive / tanh_compression_point(ratio)
 
 
 # model amplifier
@@ -356,7 +379,7 @@ def model_gain(folder, header, netlist, direction, cells, isat):
 def model_compression(folder, header, netlist, direction, cells, isat, frequency=FREQUENCY):
     """Return the output 1 dB compression point and the gain against input power behind it."""
     run = model_folder(folder, f"model_tran_{direction}")
-    emf = [math.sqrt(8 * PORT_Z0 * 1e-3 * 10 ** (p / 10)) for p in MODEL_STEPS_DBM]
+    emf = [available_emf(p) for p in MODEL_STEPS_DBM]
     driven, output = (1, 2) if direction == "fwd" else (2, 1)
     extra = f".param ftest={frequency:g} w{driven}=1 w{output}=0\n" + envelope(emf, [MODEL_STEP_S] * len(emf))
     deck = write_deck(run, "model_tran.sp", model_setup(header, netlist, direction, cells, isat, extra))
@@ -367,17 +390,14 @@ def model_compression(folder, header, netlist, direction, cells, isat, frequency
 
     table = []
     for pin, window in zip(MODEL_STEPS_DBM, windows(len(MODEL_STEPS_DBM), MODEL_STEP_S, MODEL_WINDOW_S)):
-        amplitude = abs(fundamental(time, voltage, window, frequency))
-        pout = 10 * math.log10(amplitude**2 / (2 * PORT_Z0) / 1e-3)
+        pout = power_dbm(abs(fundamental(time, voltage, window, frequency)))
         table.append((pin, pout, pout - pin))
     listing = ", ".join(f"{pin:+d} dBm {gain:.2f} dB" for pin, _, gain in table)
     progress(f"{direction} model gain at {frequency / 1e9:g} GHz against input power: {listing}")
 
-    drop = [table[0][2] - gain for _, _, gain in table]
-    for k in range(1, len(drop)):
-        if drop[k - 1] < COMPRESSION_DB <= drop[k]:
-            share = (COMPRESSION_DB - drop[k - 1]) / (drop[k] - drop[k - 1])
-            return table[k - 1][1] + share * (table[k][1] - table[k - 1][1]), table
+    point = output_compression_point(table)
+    if point is not None:
+        return point, table
     raise BenchError(f"{direction} model never reaches {COMPRESSION_DB} dB compression at {frequency / 1e9:g} GHz")
 
 
@@ -418,7 +438,7 @@ def main(argv=None):
                     f"cout {cell['cout'] * 1e15:.1f} fF, gout {cell['gout'] * 1e3:.3f} mS, |y12| {cell['y12_ms']:.3f} mS"
                 )
             progress(f"{direction}: cell saturation in place")
-            isat, point = cell_saturation(folder, header, netlist, direction, bias, guess, cells[SATURATION_POSITION])
+            isat = cell_saturation(folder, header, netlist, direction, bias, guess, cells[SATURATION_POSITION])
             progress(f"{direction}: isat {isat * 1e3:.3f} mA")
             progress(f"{direction}: model amplifier")
             model = model_gain(folder, header, netlist, direction, cells, isat)

@@ -127,7 +127,7 @@ def transistor_job(job):
     corner, folder, direction, work = job
     header, netlist = folder / "header.spice", folder / "cells.spice"
     driven, output = (1, 2) if direction == "fwd" else (2, 1)
-    emf = [math.sqrt(8 * bench.PORT_Z0 * 1e-3 * 10 ** (p / 10)) for p in CHECK_DBM]
+    emf = [bench.available_emf(p) for p in CHECK_DBM]
     extra = f".param w{driven}=1 w{output}=0\n" + bench.envelope(emf, CHECK_STEPS_S)
     deck = bench.write_deck(work / f"transistors_{corner}_{direction}", "amplifier_tran.sp",
                             bench.bench_setup(header, netlist, direction, extra))
@@ -139,8 +139,7 @@ def transistor_job(job):
         data = {name: table[:, n] for n, name in enumerate(columns)}
         for pin, end in zip(CHECK_DBM, np.cumsum(CHECK_STEPS_S)):
             window = (end - CHECK_WINDOW_S, end)
-            amplitude = abs(bench.fundamental(data["time"], data[f"v(rf{output})"], window))
-            pout = 10 * math.log10(amplitude**2 / (2 * bench.PORT_Z0) / 1e-3)
+            pout = bench.power_dbm(abs(bench.fundamental(data["time"], data[f"v(rf{output})"], window)))
             rows.append((pin, pout, pout - pin, peak_vce(data, *window)))
         status = "ok"
     except bench.BenchError as error:
@@ -155,7 +154,7 @@ def two_tone_job(job):
     frequency = frequency_ghz * 1e9
     low, high = frequency - TONE_OFFSET, frequency + TONE_OFFSET
     driven, output = (1, 2) if direction == "fwd" else (2, 1)
-    emf = [math.sqrt(8 * bench.PORT_Z0 * 1e-3 * 10 ** (p / 10)) for p in TONE_DBM]
+    emf = [bench.available_emf(p) for p in TONE_DBM]
     extra = f".param flow={low:g} fhigh={high:g} w{driven}=1 w{output}=0\n"
     extra += bench.envelope(emf, [TONE_STEP_S] * len(emf))
     setup = bench.model_setup(folder / "header.spice", folder / "cells.spice", direction, cells, isat, extra)
@@ -169,8 +168,7 @@ def two_tone_job(job):
             window = ((k + 1) * TONE_STEP_S - TONE_WINDOW_S, (k + 1) * TONE_STEP_S)
 
             def power(f):
-                amplitude = abs(bench.fundamental(time, voltage, window, f))
-                return 10 * math.log10(max(amplitude, 1e-30) ** 2 / (2 * bench.PORT_Z0) / 1e-3)
+                return bench.power_dbm(max(abs(bench.fundamental(time, voltage, window, f)), 1e-30))
 
             fundamental = min(power(low), power(high))
             im3 = max(power(2 * low - high), power(2 * high - low))
@@ -284,16 +282,9 @@ def plot_band(points, tones, command):
 
 # summary
 
-def compression_point(rows, gain_key="gain_db", power_key="pout_dbm"):
+def compression_point(rows):
     """Output power where the gain has fallen 1 dB below that of the first row, or None."""
-    gains = [float(r[gain_key]) for r in rows]
-    powers = [float(r[power_key]) for r in rows]
-    for k in range(1, len(gains)):
-        before, after = gains[0] - gains[k - 1], gains[0] - gains[k]
-        if before < bench.COMPRESSION_DB <= after:
-            share = (bench.COMPRESSION_DB - before) / (after - before)
-            return powers[k - 1] + share * (powers[k] - powers[k - 1])
-    return None
+    return bench.output_compression_point([(float(r["pin_dbm"]), float(r["pout_dbm"]), float(r["gain_db"])) for r in rows])
 
 
 def crossing_power(rows, key, limit):
