@@ -1,11 +1,16 @@
 # Mode bias layout
 
-import os
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from devices import (ARRAY_GAP, EXIT, GATE_BAR, GATE_MARGIN, GATE_OVERHANG, LINE_MARGIN, LINE_PITCH, LINE_WIDTH,  # noqa: E402
+                     NPN_CELLS, PTAP_HEIGHT, RISER_PITCH, STRIP_PAD, TAP_HEIGHT, TAP_MARGIN, TAP_WELL_MARGIN,
+                     WELL_MARGIN, Mos, Npn, Resistor, draw_mos_row, draw_npn_rows, draw_ntap, draw_ptap)
+from kit import CONTACT, METAL_SPACE, VIA_PAD, VIA_PITCH, Canvas, load_kit, new_layout, pcell, shapes_of, snap, um  # noqa: E402
 
 # device sizes from spice/mode_bias.spice, as PCell parameters
 INPUT_RESISTOR = {"w": "1u", "l": "9.5u"}             # xred1, xred2, xrem: 2.5 kohm under each input npn
@@ -74,30 +79,15 @@ PORTS = ["iref", "mode", "modeb", "enf", "enfb", "enr", "enrb", "vbf", "vbr", "v
 BLOCK_GAP = 3.0
 SHIFT_STEP = 0.5        # a block over another moves right by this until its Metal3 clears the risers from below
 SHIFT_STEPS = 40
-ARRAY_GAP = 3.0         # between npn cells, room for an emitter line
 RESISTOR_SPACE = 3.4    # between npn cells, room for a 1 um rppd
 RESISTOR_GAP = 2.0      # an rppd beside an npn array
 RESISTOR_CLEARANCE = 1.5  # between the bodies of the base resistors
 BALLAST_DROP = 5.0      # npn13G2 centre over the ballast body's lower end, as in a gain cell's Q1
 BASE_BAR = 1.39         # Metal1 down from the npn13G2 base strip's top, as a gain cell's base bus
-LINE_MARGIN = 1.0       # device edge to its nearest Metal2 line
-LINE_PITCH = 1.0
-LINE_WIDTH = 0.4
-RISER_PITCH = 1.0       # Metal3 risers side by side
-STUB = 0.4              # Metal1 from an npn bar to its line
-EXIT = 0.6              # Metal2 from an npn emitter to its line
 MIRROR_PITCH = 2.4      # neighbouring strips' via pads 0.7 um apart
 MIRROR_BUSES = {"p": 1 / 3, "r": 2 / 3}  # drain buses across the mirror, as fractions of the unit's width
-MOS_GAP = 1.2           # active to active within a row
-STRIP_MARGIN = 1.0      # tallest active to the first strip line
-GATE_MARGIN = 1.2       # gate bar to the first gate line
-TAP_MARGIN = 1.0        # last gate line to the tap
-TAP_HEIGHT = 1.0        # n-taps and row taps, 1 um for the n-tap's buried layer (NBL.a)
 TAP_GAP = 1.0           # mirror active to the n-tap over it
-PTAP_HEIGHT = 0.6       # substrate taps under the npn blocks
 PTAP_GAP = 0.6
-WELL_MARGIN = 0.62      # NWell past a pMOS active, as the PCell draws it
-TAP_WELL_MARGIN = 0.24  # NWell past an n-tap, as the PCell draws it
 CHANNEL_GAP = 1.5       # top of the blocks to the first track
 TRACK = 0.5             # Metal4 signal track
 POWER_TRACK = 1.2       # vcc and gnd tracks, for two rows of Via4 from a plate
@@ -110,368 +100,12 @@ PIN_SPACE = 4.0         # pin centre to pin centre, room for the via stacks that
 PIN_ZONE = 3.0          # last track to the top edge
 
 # kit rules (um)
-GRID = 0.005
-VIA = 0.19              # Via1 to Via4
-VIA_PAD = 0.4           # square metal around a via, over the 0.144 um2 minimum area
-VIA_PITCH = 0.45        # 0.22 um between vias
-STRIP_PAD = 0.3         # Metal1 across a 0.16 um strip at a via, 0.05 um past each side of Via1
-CONT = 0.16
-GATE_OVERHANG = 0.18    # PCell poly past the active
-GATE_BAR = 0.34         # poly strap over the gate ends, a contact and 0.09 um each side
-GATE_PAD = 0.3          # Metal1 over a gate contact
 RESISTOR_HEAD = 0.28    # rppd body end to the centre of its contact head
 PLATE_SPACE = 0.6       # Metal5 to a plate wider than 10 um
 TOP_VIA = 0.42          # TopVia1 size and space
 TOP_VIA_ENCLOSURE = 0.42  # by TopMetal1
-METAL_SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
-
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-
-# terminals of the kit's npn cells from each cell's lower-left corner: emitter on Metal2, bars on Metal1
-NPN_CELLS = {
-    "npn13G2V": {"size": (7.74, 7.2), "origin": (0, 0), "emitter": (2.7, 2.82, 5.04, 4.38),
-                 "base": (3.345, 1.45, 4.395, 2.1), "collector": (2.7, 5.1, 5.04, 5.75)},
-    "npn13G2": {"size": (6.7, 7.11), "origin": (3.35, 3.33), "emitter": (2.425, 2.545, 4.275, 4.1),
-                "base": (2.375, 2.07, 4.325, 2.31), "collector": (2.425, 4.34, 4.275, 4.58)},
-}
 
 
-# kit
-
-def load_kit():
-    """Register the kit's PCell library SG13_dev."""
-    tech = KIT / "libs.tech" / "klayout"
-    for folder in (tech / "python", tech / "python" / "pycell4klayout-api" / "source" / "python"):
-        if str(folder) not in sys.path:
-            sys.path.append(str(folder))
-    os.environ.setdefault("KLAYOUT_PATH", str(tech))
-    import sg13g2_pycell_lib  # noqa: F401
-
-
-def pcell(layout, name, params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"the kit has no {name} for {params}")
-    return cell
-
-
-def kit_cell(layout, name):
-    """A cell of sg13g2_pr.gds, copied into the layout once."""
-    if layout.has_cell(name):
-        return layout.cell(name)
-    library = db.Layout()
-    library.read(str(KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
-    cell = layout.create_cell(name)
-    cell.copy_tree(library.cell(name))
-    return cell
-
-
-def um(text):
-    """A PCell size such as '9.5u' in um."""
-    return float(text.rstrip("u"))
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def shapes_of(cell, layer):
-    """The merged boxes of one layer of a cell, from the left."""
-    layout = cell.layout()
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
-    boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
-    return sorted(boxes, key=lambda box: (box.left, box.bottom))
-
-
-# drawing
-
-class Canvas:
-    """The shapes of one cell in um. Every metal shape keeps its net for the short check."""
-
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-        self.nets = defaultdict(lambda: defaultdict(db.Region))
-
-    def shapes(self, layer):
-        return self.cell.shapes(self.layout.layer(*LAYERS[layer]))
-
-    def claim(self, layer, box, net):
-        if net:
-            self.nets[layer][net].insert(box.to_itype(self.layout.dbu))
-
-    def box(self, layer, left, bottom, right, top, net=None):
-        box = db.DBox(snap(left), snap(bottom), snap(right), snap(top))
-        self.shapes(layer).insert(box)
-        self.claim(layer, box, net)
-        return box
-
-    def wire(self, layer, start, end, width, net):
-        """A straight wire whose ends reach half its width past the two points."""
-        (x1, y1), (x2, y2) = start, end
-        if x1 != x2 and y1 != y2:
-            raise ValueError(f"{net}: {start} to {end} is not straight")
-        half = width / 2
-        return self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half, net)
-
-    def via(self, x, y, bottom, top, net, columns=1, rows=1, bottom_pad=True):
-        """Vias from metal `bottom` up to metal `top`, with a pad on each metal."""
-        low, high = METALS.index(bottom), METALS.index(top)
-        x, y = snap(x), snap(y)
-        half_x = ((columns - 1) * VIA_PITCH + VIA_PAD) / 2
-        half_y = ((rows - 1) * VIA_PITCH + VIA_PAD) / 2
-        for level in range(low if bottom_pad else low + 1, high + 1):
-            self.box(METALS[level], x - half_x, y - half_y, x + half_x, y + half_y, net)
-        for level in range(low, high):
-            for column in range(columns):
-                for row in range(rows):
-                    cx = x - (columns - 1) * VIA_PITCH / 2 + column * VIA_PITCH
-                    cy = y - (rows - 1) * VIA_PITCH / 2 + row * VIA_PITCH
-                    self.box(VIAS[level], cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2)
-
-    def place(self, child, x, y):
-        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
-
-    def text(self, layer, string, x, y):
-        self.shapes(layer).insert(db.DText(string, db.DTrans(db.DVector(x, y))))
-
-    def block(self, name):
-        """A canvas for a block in a cell of its own, to be placed with adopt()."""
-        return Canvas(self.layout, self.layout.create_cell(name))
-
-    def adopt(self, block, x, y):
-        """Place a block with its lower-left corner at (x, y); returns its shift."""
-        box = block.cell.dbbox()
-        shift = db.DVector(snap(x - box.left), snap(y - box.bottom))
-        self.place(block.cell, shift.x, shift.y)
-        for layer, nets in block.nets.items():
-            for net, region in nets.items():
-                self.nets[layer][net].insert(region.moved(shift.to_itype(self.layout.dbu)))
-        return shift
-
-    def shorts(self):
-        """(layer, net, net, place) wherever two nets' metal comes closer than the layer's spacing."""
-        found = []
-        dbu = self.layout.dbu
-        for layer, nets in self.nets.items():
-            space = round(METAL_SPACE[layer] / dbu) - 1
-            for net, region in nets.items():
-                grown = region.sized(space)
-                for other, other_region in nets.items():
-                    touching = grown.interacting(other_region)
-                    if other > net and not touching.is_empty():
-                        found.append((layer, net, other, touching.bbox().to_dtype(dbu).center()))
-        return found
-
-
-# devices
-
-class Mos:
-    """A MOS PCell with its active box, its source and drain strips and its gates, from the left."""
-
-    def __init__(self, canvas, kind, params, x, y, nets):
-        cell = pcell(canvas.layout, kind, params)
-        shift = db.DVector(snap(x), snap(y))
-        canvas.place(cell, shift.x, shift.y)
-        self.canvas, self.nets = canvas, list(nets)
-        self.oxide = shapes_of(cell, "ThickGateOx")[0].moved(shift)
-        self.active = shapes_of(cell, "Activ")[0].moved(shift)
-        self.strips = [box.moved(shift) for box in shapes_of(cell, "Metal1")]
-        self.gates = [box.moved(shift) for box in shapes_of(cell, "GatPoly")]
-        for strip, net in zip(self.strips, self.nets):
-            canvas.claim("Metal1", strip, net)
-
-    def gate(self, net):
-        """Strap the gate ends under the active with poly and contact them; returns the Metal1 over the contacts."""
-        canvas = self.canvas
-        bottom = self.active.bottom - GATE_OVERHANG - GATE_BAR
-        canvas.box("GatPoly", self.gates[0].left, bottom, self.gates[-1].right, bottom + GATE_BAR)
-        y = bottom + GATE_BAR / 2
-        for gate in self.gates:
-            x = gate.center().x
-            canvas.box("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
-        left, right = self.gates[0].center().x, self.gates[-1].center().x
-        return canvas.box("Metal1", left - GATE_PAD / 2, y - GATE_PAD / 2, right + GATE_PAD / 2, y + GATE_PAD / 2, net)
-
-    def strip_via(self, index, y):
-        """Via1 on one strip at height y."""
-        x, net = self.strips[index].center().x, self.nets[index]
-        self.canvas.box("Metal1", x - STRIP_PAD / 2, y - VIA_PAD / 2, x + STRIP_PAD / 2, y + VIA_PAD / 2, net)
-        self.canvas.via(x, y, "Metal1", "Metal2", net, bottom_pad=False)
-
-    def strip_to(self, index, y):
-        """Metal1 from the top of one strip up to height y, where a via meets a Metal2 line."""
-        strip = self.strips[index]
-        self.canvas.box("Metal1", strip.left, strip.top - CONT, strip.right, y, self.nets[index])
-        self.strip_via(index, y)
-
-
-class Npn:
-    """A kit npn cell. Its collector leaves upwards, its base downwards and its emitter sideways."""
-
-    def __init__(self, canvas, kind, x, y, nets):
-        spec = NPN_CELLS[kind]
-        x, y = snap(x), snap(y)
-        canvas.place(kit_cell(canvas.layout, kind), x + spec["origin"][0], y + spec["origin"][1])
-        self.canvas, self.nets = canvas, dict(zip(("collector", "base", "emitter"), nets))
-        self.box = db.DBox(x, y, x + spec["size"][0], y + spec["size"][1])
-        for terminal in ("emitter", "base", "collector"):
-            box = db.DBox(*spec[terminal]).moved(db.DVector(x, y))
-            setattr(self, terminal, box)
-            canvas.claim("Metal2" if terminal == "emitter" else "Metal1", box, self.nets[terminal])
-        self.x = self.base.center().x
-
-    def collector_to(self, y):
-        """Metal1 from the collector bar up to a Metal2 line at y."""
-        net = self.nets["collector"]
-        self.canvas.box("Metal1", self.x - STUB / 2, self.collector.bottom, self.x + STUB / 2, y + STUB / 2, net)
-        self.canvas.via(self.x, y, "Metal1", "Metal2", net)
-
-    def base_to(self, y):
-        """Metal1 from the base bar down to a Metal2 line at y."""
-        net = self.nets["base"]
-        self.canvas.box("Metal1", self.x - STUB / 2, y - STUB / 2, self.x + STUB / 2, self.base.top, net)
-        self.canvas.via(self.x, y, "Metal1", "Metal2", net)
-
-    def emitter_to(self, x, layer):
-        """Metal2 from the emitter sideways to x, with a via to `layer` there; returns its height."""
-        net = self.nets["emitter"]
-        y = snap(self.emitter.center().y)
-        inner = self.emitter.left if x < self.emitter.left else self.emitter.right
-        self.canvas.wire("Metal2", (inner, y), (x, y), EXIT, net)
-        low, high = sorted(("Metal2", layer), key=METALS.index)
-        self.canvas.via(x, y, low, high, net)
-        return y
-
-
-class Resistor:
-    """An upright rppd PCell whose lower body end is at (x, y), with its Metal1 heads."""
-
-    def __init__(self, canvas, params, x, y, nets):
-        cell = pcell(canvas.layout, "rppd", params)
-        shift = db.DVector(snap(x), snap(y))
-        canvas.place(cell, shift.x, shift.y)
-        heads = [box.moved(shift) for box in shapes_of(cell, "Metal1")]
-        self.bottom, self.top = sorted(heads, key=lambda box: box.bottom)
-        for head, net in zip((self.bottom, self.top), nets):
-            canvas.claim("Metal1", head, net)
-        self.x = self.top.center().x
-
-
-def draw_ptap(canvas, left, bottom, length, height=PTAP_HEIGHT):
-    """A substrate tap along x; returns the height of its centre."""
-    canvas.place(pcell(canvas.layout, "ptap1", {"w": f"{length:.3f}u", "l": f"{height}u"}), left, bottom)
-    canvas.claim("Metal1", db.DBox(left, bottom, left + length, bottom + height), "gnd")
-    return bottom + height / 2
-
-
-def draw_ntap(canvas, left, bottom, length):
-    """A well tap along x, 1 um high."""
-    canvas.place(pcell(canvas.layout, "ntap1", {"w": f"{length:.3f}u", "l": f"{TAP_HEIGHT}u"}), left, bottom)
-    canvas.claim("Metal1", db.DBox(left, bottom, left + length, bottom + TAP_HEIGHT), "vcc")
-    return bottom + TAP_HEIGHT / 2
-
-
-# rows of devices
-
-def draw_lines(canvas, lines, left, right):
-    """Metal2 lines from left to past right, each ending at its own riser point, the lowest furthest out.
-    Returns the riser points by net and the right end of the last one."""
-    points = defaultdict(list)
-    for order, (net, y) in enumerate(sorted(lines, key=lambda line: -line[1])):
-        end = right + LINE_MARGIN + order * RISER_PITCH
-        canvas.wire("Metal2", (left, y), (end, y), LINE_WIDTH, net)
-        points[net].append((end, y, "Metal2"))
-    return points, right + LINE_MARGIN + len(lines) * RISER_PITCH
-
-
-def draw_npn_rows(canvas, kind, y0, rows, gaps=None):
-    """Rows of npn cells with the base lines under each row and the collector lines over it.
-
-    rows go from the bottom up. gaps are the spaces before each column and after the last. Returns the
-    cells, the lines' riser points, the top of the last line, the right end and the centres of the gaps."""
-    width, height = NPN_CELLS[kind]["size"]
-    columns = len(rows[0])
-    gaps = gaps or [ARRAY_GAP] * (columns + 1)
-    lefts = [sum(gaps[:index + 1]) + index * width for index in range(columns)]
-    centres = [sum(gaps[:index]) + index * width + gaps[index] / 2 for index in range(columns + 1)]
-
-    # place the rows, with the lines of each gap between them
-    lines, cells, y = [], [], y0
-    for index, row in enumerate(rows):
-        below = dict.fromkeys(nets[0] for nets in rows[index - 1]) if index else {}
-        below.update(dict.fromkeys(nets[1] for nets in row))
-        for net in below:
-            lines.append((net, y))
-            y += LINE_PITCH
-        y += LINE_MARGIN - LINE_PITCH
-        cells.append([Npn(canvas, kind, left, y, nets) for left, nets in zip(lefts, row)])
-        y += height + LINE_MARGIN
-    for net in dict.fromkeys(nets[0] for nets in rows[-1]):
-        lines.append((net, y))
-        y += LINE_PITCH
-    top = y - LINE_PITCH + LINE_MARGIN
-
-    # take each collector up and each base down to the nearest line of its net
-    heights = defaultdict(list)
-    for net, y in lines:
-        heights[net].append(y)
-    for npn in (npn for row in cells for npn in row):
-        npn.collector_to(min(y for y in heights[npn.nets["collector"]] if y > npn.box.top))
-        npn.base_to(max(y for y in heights[npn.nets["base"]] if y < npn.box.bottom))
-    points, end = draw_lines(canvas, lines, lefts[0], lefts[-1] + width + gaps[-1])
-    return cells, points, top, end, centres
-
-
-def draw_mos_row(canvas, kind, devices):
-    """MOS devices side by side over a tap, each gate taken down to a Metal2 line of its net
-    and each source or drain strip up to a Metal2 line of its net. Returns the riser points."""
-    well = kind == "pmos"
-    gate_nets = list(dict.fromkeys(gate for _, _, gate in devices))
-    strip_nets = list(dict.fromkeys(net for _, nets, _ in devices for net in nets))
-    gate_lines = {net: TAP_HEIGHT + TAP_MARGIN + index * LINE_PITCH for index, net in enumerate(reversed(gate_nets))}
-    active_y = max(gate_lines.values()) + GATE_MARGIN + GATE_OVERHANG + GATE_BAR
-
-    # place the devices
-    placed, x = [], 0
-    for params, nets, gate in devices:
-        mos = Mos(canvas, kind + "HV", params, x, active_y, nets)
-        placed.append((mos, gate))
-        x = mos.active.right + MOS_GAP
-    right = x - MOS_GAP
-    top = max(mos.active.top for mos, _ in placed)
-    strip_lines = {net: top + STRIP_MARGIN + index * LINE_PITCH for index, net in enumerate(strip_nets)}
-
-    # take gates down and strips up to their lines
-    for mos, gate in placed:
-        bar = mos.gate(gate)
-        x = bar.center().x
-        canvas.wire("Metal1", (x, bar.center().y), (x, gate_lines[gate]), STRIP_PAD, gate)
-        canvas.via(x, gate_lines[gate], "Metal1", "Metal2", gate)
-        for index, net in enumerate(mos.nets):
-            mos.strip_to(index, strip_lines[net])
-    points, end = draw_lines(canvas, [*gate_lines.items(), *strip_lines.items()], 0, right)
-    end += RISER_PITCH
-
-    # tap the row along its bottom, one well and one thick-oxide area
-    if well:
-        tap_y = draw_ntap(canvas, 0, 0, end)
-        canvas.box("NWell", -WELL_MARGIN, -TAP_WELL_MARGIN, right + WELL_MARGIN, top + WELL_MARGIN)
-    else:
-        tap_y = draw_ptap(canvas, 0, 0, end, TAP_HEIGHT)
-    points["vcc" if well else "gnd"].append((end - RISER_PITCH / 2, tap_y, "Metal1"))
-    oxide = db.DBox()
-    for mos, _ in placed:
-        oxide += mos.oxide
-    canvas.box("ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
-    return points
 
 
 # blocks
@@ -593,7 +227,7 @@ def draw_mirror(canvas):
         for index, net in enumerate(mos.nets):
             strip = mos.strips[index]
             if net == "vcc":
-                canvas.box("Metal1", strip.left, strip.top - CONT, strip.right, tap_centre, net)
+                canvas.box("Metal1", strip.left, strip.top - CONTACT, strip.right, tap_centre, net)
             else:
                 mos.strip_via(index, drain_buses[net])
 
@@ -607,7 +241,7 @@ def draw_mirror(canvas):
             canvas.via(x, gate_lines[net], "Metal1", "Metal2", net)
         else:
             source = mos.strips[0]
-            canvas.box("Metal1", source.left, bar.bottom, bar.right, source.bottom + CONT, net)
+            canvas.box("Metal1", source.left, bar.bottom, bar.right, source.bottom + CONTACT, net)
 
     # cover the row with one well and one thick-oxide area
     canvas.box("NWell", left - WELL_MARGIN, lower_tap - TAP_WELL_MARGIN,
@@ -874,13 +508,12 @@ def draw_mode_bias(layout):
 
 
 def main(path):
-    layout = db.Layout()
+    layout = new_layout()
     print("drawing mode_bias")
     cell, pins = draw_mode_bias(layout)
     canvas = Canvas(layout, cell)
     for port, pin in pins.items():
-        canvas.box("Metal2.pin", pin.left, pin.bottom, pin.right, pin.top)
-        canvas.text("Metal2.text", port, pin.center().x, pin.center().y)
+        canvas.pin("Metal2", port, pin)
     print(f"labelled {len(pins)} ports on Metal2")
     layout.write(path)
     box = cell.dbbox()
