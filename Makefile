@@ -41,7 +41,7 @@ signoff: setup layout model
 PYTHON_EXE ?= python3
 layout:
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/varline_core.py build/layout/varline_core.gds
+	$(PYTHON_EXE) layout/varline_core.py build/layout/varline_core.gds --network build/layout/core_ground.spice
 
 # one bench at one corner while designing: make sim BENCH=sp_full CORNER=tt
 BENCH ?= sp_full

@@ -22,6 +22,7 @@ LAYERS = {
 PIN, NOFILL, LABEL, BOUNDARY = 2, 23, 25, 4
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 FILLED = ["Activ", "GatPoly"] + METALS   # layers that the kit's filler fills
+MIM_NOFILL = ["Metal4", "Metal5", "TopMetal1", "TopMetal2"]   # the plates and the metals next to them
 
 # kit rules (um)
 GRID = 0.005
@@ -206,6 +207,10 @@ class Canvas:
         for layer in layers:
             self.shapes(layer, NOFILL).insert(box)
 
+    def nofill_mim(self, plate):
+        """Keep fill off a MIM's plates and the metals next to them, over its Metal5 plate."""
+        self.nofill(MIM_NOFILL, plate)
+
     def boundary(self, box):
         self.shapes("prBoundary", BOUNDARY).insert(box)
 
@@ -254,3 +259,68 @@ def render(layout, cell, path, width):
     view.zoom_fit()
     box = cell.dbbox()
     view.save_image(str(path), width, int(width * box.height() / box.width()))
+
+
+# resistance of drawn metal
+
+class Network:
+    """A resistor network of drawn metal, from the kit's typical sheet and via resistances.
+
+    Each drawn bar conducts along its long side between the taps put on it, and each via array
+    joins two nodes with its vias in parallel."""
+
+    def __init__(self):
+        self.resistors = []
+
+    def resistor(self, first, second, ohms):
+        if ohms <= 0:
+            raise ValueError(f"{first} to {second}: {ohms} ohm")
+        self.resistors.append((first, second, ohms))
+
+    def bar(self, layers, box, taps):
+        """A bar of one or more stacked metals over box; taps are (position along its long side, node)."""
+        along_x = box.width() >= box.height()
+        width = box.height() if along_x else box.width()
+        siemens_per_square = sum(1 / SHEET_OHMS[layer] for layer in layers)
+        ordered = sorted(taps)
+        for (start, first), (end, second) in zip(ordered, ordered[1:]):
+            if first == second:
+                continue
+            if end - start > 1e-6:
+                self.resistor(first, second, (end - start) / width / siemens_per_square)
+            elif first != second:
+                raise ValueError(f"{first} and {second} meet at one point of a bar")
+
+    def vias(self, first, second, counts):
+        """A via stack: counts of vias by via layer, each level in series."""
+        self.resistor(first, second, sum(VIA_OHMS[layer] / count for layer, count in counts.items()))
+
+    def nodes(self):
+        return sorted({node for first, second, _ in self.resistors for node in (first, second)})
+
+    def solve(self, currents, grounds):
+        """Node voltages with the grounds held at 0 V and currents (A) fed into nodes."""
+        import numpy as np
+        free = [node for node in self.nodes() if node not in grounds]
+        index = {node: number for number, node in enumerate(free)}
+        conductance = np.zeros((len(free), len(free)))
+        for first, second, ohms in self.resistors:
+            for one, other in ((first, second), (second, first)):
+                if one in index:
+                    conductance[index[one], index[one]] += 1 / ohms
+                    if other in index:
+                        conductance[index[one], index[other]] -= 1 / ohms
+        fed = np.zeros(len(free))
+        for node, current in currents.items():
+            fed[index[node]] += current
+        voltages = dict.fromkeys(grounds, 0.0)
+        voltages.update(zip(free, np.linalg.solve(conductance, fed)))
+        return voltages
+
+    def write(self, path, name, ports, title):
+        """The network as a SPICE subcircuit."""
+        lines = [f"* {title}", "", f".subckt {name} {' '.join(ports)}"]
+        for number, (first, second, ohms) in enumerate(self.resistors, 1):
+            lines.append(f"r{number} {first} {second} {ohms:.6g}")
+        lines += [f".ends {name}", ""]
+        Path(path).write_text("\n".join(lines))

@@ -308,8 +308,9 @@ def draw_reference(canvas):
         riser = (slot + 0.5) * RISER_PITCH
         canvas.wire("Metal2", (riser, y), (diode.x, y), LINE_WIDTH, "r")
         points["r"].append((riser, y, "Metal2"))
+    # leave the tap without a riser: the core takes the reference's ground from under the ballast
     tap_y = draw_ptap(canvas, 0, 0, reference.box.right + LINE_MARGIN)
-    points["gnd"].append((2.5 * RISER_PITCH, tap_y, "Metal1"))
+    points["gnd_reference"].append((ballast.x, tap_y, "Metal1"))
     return points
 
 
@@ -397,6 +398,7 @@ def draw_capacitor(canvas, params, x, top_net, bottom_net, tracks, height):
     top_plate = top_plate.moved(shift)
     canvas.claim("Metal5", plate, bottom_net)
     canvas.claim("TopMetal1", top_plate, top_net)
+    canvas.nofill_mim(plate)
 
     # drop the bottom plate onto its track
     columns = int((plate.width() - 2 * VIA_PAD) / (2 * VIA_PITCH))
@@ -483,14 +485,16 @@ def draw_pins(canvas, risers, tracks, height, width, reach):
 
 
 def draw_mode_bias(layout):
-    """The mode bias as the cell mode_bias, lower-left corner at the origin; returns the cell and
-    its Metal2 pins on the top edge by port."""
+    """The mode bias as the cell mode_bias, lower-left corner at the origin; returns the cell, its
+    Metal2 pins on the top edge by port, and as gnd_reference the point on the reference's tap
+    under its ballast, where the reference's ground must be taken."""
     load_kit()
     if not layout.technology_name:
         layout.technology_name = "sg13g2"
     canvas = Canvas(layout, layout.create_cell("mode_bias"))
 
     points, blocks_top, blocks_right = draw_blocks(canvas)
+    (reference_x, reference_y, _), = points.pop("gnd_reference")
     tracks, channel_top = track_heights(blocks_top + CHANNEL_GAP)
     height = snap(channel_top + PIN_ZONE)
     risers = draw_risers(canvas, points, tracks)
@@ -499,6 +503,7 @@ def draw_mode_bias(layout):
     for net in ("vcc", "gnd"):
         reach[net] = [POWER_TRACK / 2, width - POWER_TRACK / 2]
     pins = draw_pins(canvas, risers, tracks, height, width, reach)
+    pins["gnd_reference"] = db.DBox(reference_x, reference_y, reference_x, reference_y)
     draw_tracks(canvas, tracks, reach)
 
     # check the wiring against the nets it was drawn for
@@ -512,6 +517,7 @@ def main(path):
     print("drawing mode_bias")
     cell, pins = draw_mode_bias(layout)
     canvas = Canvas(layout, cell)
+    pins.pop("gnd_reference")
     for port, pin in pins.items():
         canvas.pin("Metal2", port, pin)
     print(f"labelled {len(pins)} ports on Metal2")
