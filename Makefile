@@ -1,11 +1,14 @@
 # Varline build and sign-off
 
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export OMP_NUM_THREADS = 1
+export OPENBLAS_NUM_THREADS = 1
 VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test model signoff layout results datasheet crossings touchstone curves compression two-tone pending sim clean
+.PHONY: all setup test model signoff layout antenna density results datasheet crossings touchstone curves compression two-tone pending sim clean
 
 all: test signoff
 
@@ -37,16 +40,25 @@ signoff: setup layout model
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
 	done; exit $$status
 
-# drawn core layout
+# drawn core, with its ground and rail network, and the drawn macro with its LEF
 PYTHON_EXE ?= python3
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/varline_core.py build/layout/varline_core.gds --network build/layout/core_ground.spice
+	$(PYTHON_EXE) layout/varline_macro.py build/layout/varline_macro.gds --lef build/layout/varline_macro.lef
+
+# the kit's antenna deck, and its density deck on the macro in a filled 800 um frame, which
+# signoff leaves out
+antenna: layout
+	$(PYTHON_EXE) checks/layout_checks.py antenna build/layout/varline_macro.gds --work build/checks/antenna
+
+density: layout
+	$(PYTHON_EXE) checks/layout_checks.py density build/layout/varline_macro.gds --work build/checks/density
 
 # one bench at one corner while designing: make sim BENCH=sp_full CORNER=tt
 BENCH ?= sp_full
 CORNER ?= tt
-sim: setup
+sim: setup layout model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/varline.toml $(BENCH) --corner $(CORNER)
 
 # README results tables from the last whole sign-off run

@@ -22,11 +22,10 @@ xmso iref sd vsup vsup sg13_hv_pmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u
 * pin capacitance
 cpin iref 0 {cpin}
 
-* amplifier, core at this level so that the extracted core can replace it
+* amplifier, ports terminated
 rp1 p1 0 50
 rp2 p2 0 50
-xcore a1 a2 a3 a4 b1 b2 b3 b4 cbf cbr tap iref modex modeb enf enfb enr enrb clf clr vcc 0 varline_core
-xring p1 p2 a1 a2 a3 a4 b1 b2 b3 b4 cbf cbr tap modex modeb enf enfb enr enrb clf clr vcc 0 dir mode periphery
+xdut p1 p2 vcc 0 iref dir mode varline
 
 .save i(vsup)
 

@@ -22,7 +22,9 @@ HELPER = {"name": "helper", "probe": "vhelper", "inject": "ihelper", "x": "r", "
 PTAT = {"name": "ptat", "probe": "vptat", "inject": "iptat", "x": "pb", "y": "pg"}
 
 # nets compared between the operating point and the end of a supply ramp
-STATE_NETS = ["xcore.xbias.pe", "xcore.xbias.pb", "xcore.xbias.r", "xcore.xbias.vb", "xcore.vbf"]
+STATE_NETS = ["xmacro.xcore.xbias.pe", "xmacro.xcore.xbias.pb", "xmacro.xcore.xbias.r", "xmacro.xcore.xbias.vb",
+              "xmacro.xcore.vbf"]
+COPIES = {"varline_core": "mode_bias", "varline_macro": "varline_core"}   # copied block: its broken child
 STATE_TOLERANCE = 2e-3
 
 
@@ -75,13 +77,15 @@ def broken_mode_bias():
     return "\n".join(lines[:end] + probes + lines[end:]) + "\n"
 
 
-def core_copy():
-    lines = (SPICE / "varline_core.spice").read_text().splitlines()
-    rename_subckt(lines, "varline_core", "varline_core_loop")
-    hits = [k for k, line in enumerate(lines) if line.split()[-1:] == ["mode_bias"]]
+def copy_above(block):
+    """A bench copy of a block whose instance of the broken child is the child's bench copy."""
+    child = COPIES[block]
+    lines = (SPICE / f"{block}.spice").read_text().splitlines()
+    rename_subckt(lines, block, f"{block}_loop")
+    hits = [k for k, line in enumerate(lines) if line.split()[-1:] == [child]]
     if len(hits) != 1:
-        raise BenchError(f"expected one mode_bias instance in varline_core, found {len(hits)}")
-    lines[hits[0]] = lines[hits[0]].rsplit(None, 1)[0] + " mode_bias_loop"
+        raise BenchError(f"expected one {child} instance in {block}, found {len(hits)}")
+    lines[hits[0]] = lines[hits[0]].rsplit(None, 1)[0] + f" {child}_loop"
     return "\n".join(lines) + "\n"
 
 
@@ -91,7 +95,7 @@ def amplifier_files(netlist):
     files = []
     for name in re.findall(r"^\.include\s+(\S+)", (SPICE / "varline.spice").read_text(), re.MULTILINE):
         path = SPICE / name
-        if path.stem not in ("mode_bias", "varline_core") and path.stem not in cells:
+        if path.stem not in ("mode_bias", *COPIES) and path.stem not in cells:
             files.append(path)
     return files
 
@@ -307,7 +311,8 @@ def crossings_180(points):
 def amplifier_deck(mode, folder, header, netlist, heated):
     """Write a deck of the whole amplifier in one mode, forward, with both loops broken."""
     blocks = folder / "loop_blocks.spice"
-    blocks.write_text("* Bench copies of mode_bias and varline_core\n\n" + broken_mode_bias() + "\n" + core_copy())
+    blocks.write_text("* Bench copies of mode_bias, varline_core and varline_macro\n\n" + broken_mode_bias() + "\n"
+                      + "\n".join(copy_above(block) for block in COPIES))
     includes = [header, netlist, *amplifier_files(netlist), ROOT / "benches" / "iref_source.spice", blocks]
     if not heated:
         text, count = isothermal("\n".join(path.read_text() for path in includes[1:]))
@@ -320,7 +325,7 @@ def amplifier_deck(mode, folder, header, netlist, heated):
     # The ramp comes last because a DC analysis run after a transient one in ngspice-45 can start
     # from the transient's state and land elsewhere.
     saves = " ".join(f"v({net})" for net in STATE_NETS)
-    loops = [qualified(loop, "xcore.xbias") for loop in (HELPER, PTAT)]
+    loops = [qualified(loop, "xmacro.xcore.xbias") for loop in (HELPER, PTAT)]
     commands = ["op", f"wrdata state_op.txt {saves}"]
     if heated:
         commands += dc_commands(loops)
@@ -341,8 +346,8 @@ rdir dirs dir 1k
 rmode modes mode 1k
 rp1 p1 0 50
 rp2 p2 0 50
-xcore a1 a2 a3 a4 b1 b2 b3 b4 cbf cbr tap iref modex modeb enf enfb enr enrb clf clr vcc 0 varline_core_loop
-xring p1 p2 a1 a2 a3 a4 b1 b2 b3 b4 cbf cbr tap modex modeb enf enfb enr enrb clf clr vcc 0 dir mode periphery
+xmacro p1 p2 vcc 0 iref dir mode pa a1 a2 a3 a4 ta tb b1 b2 b3 b4 pb varline_macro_loop
+xlines pa pb a1 a2 a3 a4 b1 b2 b3 b4 ta tb vcc lines
 
 """
     deck = folder / "loop.sp"

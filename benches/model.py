@@ -24,7 +24,7 @@ NODE_Z0 = 25.0
 PORT_Z0 = 50.0
 FEED_HENRY = 100e-9
 POSITIONS = (1, 2, 3, 4)
-CELL_BENCH_NETS = {"cbf", "cbr", "tap", "modex", "modeb", "enf", "enfb", "enr", "enrb", "clf", "clr", "cdf", "cdr"}
+MODEL_BLOCKS = ("lines", "line_ends")
 SATURATION_POSITION = 2
 DIRECTIONS = {"fwd": 0, "rev": 1}
 
@@ -56,17 +56,10 @@ def progress(message):
 # decks and runs
 
 def included_files(netlist):
-    """List the block files below varline that the cell netlist does not define."""
+    """The files of the coils and the line ends, which the decks use beside the macro, unless
+    the cell netlist defines them."""
     defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
-    files = []
-    for name in re.findall(r"^\.include\s+(\S+)", (SPICE / "varline.spice").read_text(), re.MULTILINE):
-        path = SPICE / name
-        blocks = re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.MULTILINE | re.IGNORECASE)
-        if not blocks:
-            raise BenchError(f"{path} defines no subcircuit")
-        if not all(block in defined for block in blocks) and path.stem not in ("gain_cell", "mode_bias"):
-            files.append(path)
-    return files
+    return [SPICE / f"{block}.spice" for block in MODEL_BLOCKS if block not in defined]
 
 
 def top_level():
@@ -212,7 +205,7 @@ def transistor_amplifier(folder, header, netlist, direction):
 
 
 def nodesets(path):
-    """Turn the amplifier's operating point into nodesets for the core and its bias blocks.
+    """Turn the amplifier's operating point into nodesets for the macro's inner nodes.
 
     The cell benches' own operating point does not always converge from scratch: the
     self-biased mode bias has more than one solution on the way.
@@ -227,11 +220,11 @@ def nodesets(path):
     for name, value in zip(names, values):
         if "#" in name or not name.startswith("xdut."):
             continue
-        node = name.removeprefix("xdut.").removeprefix("xring.")
-        if node.split(".")[0] in ("xcore", "xcascode", "xcontrol") or node in CELL_BENCH_NETS:
+        node = name.removeprefix("xdut.")
+        if node.startswith("xmacro."):
             settings.append(f".nodeset v({node})={float(value):.6g}")
     if len(settings) < 50:
-        raise BenchError(f"{path}: only {len(settings)} core and bias nodes")
+        raise BenchError(f"{path}: only {len(settings)} inner nodes of the macro")
     return "\n".join(settings) + "\n"
 
 
@@ -352,8 +345,9 @@ def cell_saturation(folder, header, netlist, direction, bias, guess, cell):
 # model amplifier
 
 def model_setup(header, netlist, direction, cells, isat, extra=""):
-    # the netlist brings the coil, so the lines are the transistor amplifier's own
-    lines = [f".include {path}" for path in (header, netlist, SPICE / "lines.spice")]
+    # the netlist brings the coil, so the lines are the transistor amplifier's own; the line ends
+    # are their schematic
+    lines = [f".include {path}" for path in (header, netlist, SPICE / "lines.spice", SPICE / "line_ends.spice")]
     for k, cell in cells.items():
         values = " ".join(f"{name}={cell[name]:.6g}" for name in ("gm", "tau", "gin", "cin", "gout", "cout"))
         lines.append(f".model cell{k} varline_cell {values} isat={isat:.6g}")

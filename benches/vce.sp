@@ -15,34 +15,34 @@ vmode modes 0 pwl(0 0 30u 0 30.01u {vdd} 50u {vdd} 50.01u 0)
 rdir dirs dir 1k
 rmode modes mode 1k
 
-* amplifier, core at this level for its inner probes
+* amplifier, macro at this level for its inner probes
 rp1 p1 0 50
 rp2 p2 0 50
-xcore a1 a2 a3 a4 b1 b2 b3 b4 cbf cbr tap iref modex modeb enf enfb enr enrb clf clr vcc 0 varline_core
-xring p1 p2 a1 a2 a3 a4 b1 b2 b3 b4 cbf cbr tap modex modeb enf enfb enr enrb clf clr vcc 0 dir mode periphery
+xmacro p1 p2 vcc 0 iref dir mode pa a1 a2 a3 a4 ta tb b1 b2 b3 b4 pb varline_macro
+xlines pa pb a1 a2 a3 a4 b1 b2 b3 b4 ta tb vcc lines
 
 .control
 set num_threads=1
 tran 10n 60u
 echo > vce.txt
 
-* cell VCE, spelled out because signoff rewrites only literal probe paths into the extracted core
-let q1f1 = v(xcore.xf1.mid) - v(xcore.xf1.e1a)
-let q2f1 = v(b1) - v(xcore.xf1.mid)
-let q1r1 = v(xcore.xr1.mid) - v(xcore.xr1.e1a)
-let q2r1 = v(a1) - v(xcore.xr1.mid)
-let q1f2 = v(xcore.xf2.mid) - v(xcore.xf2.e1a)
-let q2f2 = v(b2) - v(xcore.xf2.mid)
-let q1r2 = v(xcore.xr2.mid) - v(xcore.xr2.e1a)
-let q2r2 = v(a2) - v(xcore.xr2.mid)
-let q1f3 = v(xcore.xf3.mid) - v(xcore.xf3.e1a)
-let q2f3 = v(b3) - v(xcore.xf3.mid)
-let q1r3 = v(xcore.xr3.mid) - v(xcore.xr3.e1a)
-let q2r3 = v(a3) - v(xcore.xr3.mid)
-let q1f4 = v(xcore.xf4.mid) - v(xcore.xf4.e1a)
-let q2f4 = v(b4) - v(xcore.xf4.mid)
-let q1r4 = v(xcore.xr4.mid) - v(xcore.xr4.e1a)
-let q2r4 = v(a4) - v(xcore.xr4.mid)
+* cell VCE, spelled out because signoff rewrites only literal probe paths into the extracted macro
+let q1f1 = v(xmacro.xcore.xf1.mid) - v(xmacro.xcore.xf1.e1a)
+let q2f1 = v(b1) - v(xmacro.xcore.xf1.mid)
+let q1r1 = v(xmacro.xcore.xr1.mid) - v(xmacro.xcore.xr1.e1a)
+let q2r1 = v(a1) - v(xmacro.xcore.xr1.mid)
+let q1f2 = v(xmacro.xcore.xf2.mid) - v(xmacro.xcore.xf2.e1a)
+let q2f2 = v(b2) - v(xmacro.xcore.xf2.mid)
+let q1r2 = v(xmacro.xcore.xr2.mid) - v(xmacro.xcore.xr2.e1a)
+let q2r2 = v(a2) - v(xmacro.xcore.xr2.mid)
+let q1f3 = v(xmacro.xcore.xf3.mid) - v(xmacro.xcore.xf3.e1a)
+let q2f3 = v(b3) - v(xmacro.xcore.xf3.mid)
+let q1r3 = v(xmacro.xcore.xr3.mid) - v(xmacro.xcore.xr3.e1a)
+let q2r3 = v(a3) - v(xmacro.xcore.xr3.mid)
+let q1f4 = v(xmacro.xcore.xf4.mid) - v(xmacro.xcore.xf4.e1a)
+let q2f4 = v(b4) - v(xmacro.xcore.xf4.mid)
+let q1r4 = v(xmacro.xcore.xr4.mid) - v(xmacro.xcore.xr4.e1a)
+let q2r4 = v(a4) - v(xmacro.xcore.xr4.mid)
 
 * cell VCE at the end of each state
 foreach k 1 2 3 4
@@ -78,17 +78,24 @@ foreach k 1 2 3 4
   print q2on_f{$k}_full q2on_f{$k}_low q2on_r{$k}_full q2on_r{$k}_low >> vce.txt
 end
 
-* bias devices, every state
-let bias_tap_follower = v(xring.xcascode.tc) - v(tap)
-let bias_divider_diode = v(xring.xcascode.dd) - v(xring.xcascode.dm)
-let bias_on_diode = v(xring.xcascode.on) - v(tap)
-let bias_reference = v(xcore.xbias.rc) - v(xcore.xbias.re)
-let bias_reference_diode = v(xcore.xbias.r) - v(xcore.xbias.rc)
-meas tran bias_tap_follower_max max bias_tap_follower from=5u to=60u
-meas tran bias_divider_diode_max max bias_divider_diode from=5u to=60u
-meas tran bias_on_diode_max max bias_on_diode from=5u to=60u
-meas tran bias_reference_max max bias_reference from=5u to=60u
-meas tran bias_reference_diode_max max bias_reference_diode from=5u to=60u
-print bias_tap_follower_max bias_divider_diode_max bias_on_diode_max bias_reference_max bias_reference_diode_max >> vce.txt
+* bias devices, every state and edge
+* npn13G2 against 1.5 V, npn13G2v against the 2.2 V vce_max of its model card. The iref
+* diodes' emitters sit above ground, so the iref pin bounds their VCE from above.
+let bias_tap_follower = v(xmacro.xcascode.tc) - v(xmacro.tap)
+let bias_divider_diode = v(xmacro.xcascode.dd) - v(xmacro.xcascode.dm)
+let bias_divider_lower = v(xmacro.xcascode.dm)
+let bias_on_diode = v(xmacro.xcascode.on) - v(xmacro.tap)
+let bias_reference = v(xmacro.xcore.xbias.rc) - v(xmacro.xcore.xbias.re)
+let bias_reference_diode = v(xmacro.xcore.xbias.r) - v(xmacro.xcore.xbias.rc)
+let biasv_iref_diodes = v(iref)
+let biasv_mirror = v(xmacro.xcore.xbias.p) - v(xmacro.xcore.xbias.em)
+let biasv_ptat_diode = v(xmacro.xcore.xbias.pa)
+let biasv_ptat_pair = v(xmacro.xcore.xbias.pb) - v(xmacro.xcore.xbias.pe)
+let biasv_ptat_output = v(xmacro.xcore.xbias.p)
+let biasv_helper = v(xmacro.xcore.xbias.hc) - v(xmacro.xcore.xbias.vb)
+foreach device bias_tap_follower bias_divider_diode bias_divider_lower bias_on_diode bias_reference bias_reference_diode biasv_iref_diodes biasv_mirror biasv_ptat_diode biasv_ptat_pair biasv_ptat_output biasv_helper
+  meas tran {$device}_max max {$device} from=5u to=60u
+  print {$device}_max >> vce.txt
+end
 .endc
 .end

@@ -27,6 +27,7 @@ GATE_PULLUP = {"w": "2u", "l": "0.4u", "ng": "1"}     # xmgu
 BALLAST = {"w": "5u", "l": "0.5u"}                    # xrre: 40 ohm, as under one cell emitter
 BASE_RESISTOR = {"w": "0.5u", "l": "7u"}              # xrb1..8: one cell base resistor each
 BLEED = {"w": "0.5u", "l": "28u"}                     # xrbl: 14.4 kohm, 60 uA
+HELPER_LOAD = {"w": "0.5u", "l": "3.8u"}              # xrhc: 2 kohm, holds xqh under 2.2 V
 RAIL_SWITCH = {"w": "32u", "l": "0.45u", "ng": "4"}   # xmfn, xmrn: feed the on rail, their drop copied by xmsr
 RAIL_REPLICA = {"w": "1u", "l": "0.45u", "ng": "1"}   # xmsr: 1/32 of a rail switch
 RAIL_GROUND = {"w": "4u", "l": "0.45u", "ng": "1"}    # xmfg, xmrg
@@ -66,7 +67,7 @@ NMOS_ROW = [
 ]
 REFERENCE = [("r", "r", "rc"), ("rc", "rbase", "re")]                    # xqc, xqr
 BASE_CHAIN = ["rbase", "rb7", "rb6", "rb5", "rb4", "rb3", "rb2", "rb1", "sense"]  # xrb8 beside xqr, out to xrb1
-HELPER = [("vcc", "r", "vb")]                                            # xqh
+HELPER = [("hc", "r", "vb")]                                             # xqh
 FLOORPLAN = [  # columns from the left, each with its blocks from the bottom up
     ["ptat_core"], ["reference_input"], ["reference", "ptat_output"], ["mirror"], ["pmos_row"], ["nmos_row"],
     ["helper"],
@@ -315,7 +316,7 @@ def draw_reference(canvas):
 
 
 def draw_helper(canvas):
-    """xqh with its bleed resistor hanging from the emitter."""
+    """xqh with its bleed resistor hanging from the emitter and its collector load beside it."""
     spec = NPN_CELLS["npn13G2V"]["emitter"]
     lower_head = PTAP_HEIGHT + PTAP_GAP + RESISTOR_HEAD
     row_y = lower_head + um(BLEED["l"]) + 2 * RESISTOR_HEAD - (spec[1] + spec[3]) / 2
@@ -327,7 +328,15 @@ def draw_helper(canvas):
     y = cells[0][0].emitter_to(resistor.x, "Metal1")
     points["vb"].append((resistor.x, y, "Metal2"))
     canvas.wire("Metal1", (resistor.x, lower_head), (resistor.x, PTAP_HEIGHT / 2), VIA_PAD, "gnd")
-    right += RISER_PITCH
+
+    # stand the collector load beyond the collector line's end, its lower head rising to vcc
+    (end, line_y, _), = points.pop("hc")
+    load_x = end + RESISTOR_GAP
+    load = Resistor(canvas, HELPER_LOAD, load_x, line_y - um(HELPER_LOAD["l"]) - RESISTOR_HEAD, ("vcc", "hc"))
+    canvas.wire("Metal2", (end, line_y), (load.x, line_y), LINE_WIDTH, "hc")
+    canvas.via(load.x, line_y, "Metal1", "Metal2", "hc")
+    points["vcc"].append((load.x, load.bottom.center().y, "Metal1"))
+    right = max(right, load_x + um(HELPER_LOAD["w"])) + RISER_PITCH
     tap_y = draw_ptap(canvas, 0, 0, right)
     points["gnd"].append((right - RISER_PITCH / 2, tap_y, "Metal1"))
     return points

@@ -105,7 +105,7 @@ def compression_job(job):
 
 def probe_columns():
     lines = [f"v(xdut.{line}{k})" for line in "ab" for k in (1, 2, 3, 4)]
-    cells = [f"v(xdut.xcore.x{kind}{k}_{node})" for node in ("mid", "e1a") for kind in "fr" for k in (1, 2, 3, 4)]
+    cells = [f"v(xdut.xmacro.xcore_x{kind}{k}_{node})" for node in ("mid", "e1a") for kind in "fr" for k in (1, 2, 3, 4)]
     return ["time", "v(rf1)", "v(rf2)", *lines, *cells]
 
 

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from rfreduce import ReduceError
 from rfreduce.figures import check_entries, expand_braces, noise_figures, pick_measure, sparameter_figures
-from rfreduce.files import core_source, read_conditions, read_measures, read_noise, read_sparameters, run_command, write_touchstone
+from rfreduce.files import (core_source, read_conditions, read_flat_cell, read_measures, read_noise, read_sparameters,
+                            run_command, write_touchstone)
 
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 DIRECTIONS = (("fwd", "dir0"), ("rev", "dir1"))
@@ -73,12 +74,19 @@ def run_sp(arguments):
 
 def run_noise(arguments):
     groups = [named_pattern(text) for text in arguments.group]
+    flat = None
+    if arguments.flat:
+        if not arguments.netlist:
+            raise ReduceError("--flat needs --netlist")
+        instance, cell = named_pattern(arguments.flat)
+        flat = (instance.lower(), read_flat_cell(arguments.netlist, cell))
+        report(f"read {arguments.netlist}, {len(flat[1])} instances in {cell}")
     lines = []
     for direction, stem in DIRECTIONS:
         path = arguments.dir / f"noise_{stem}.txt"
         result = read_noise(path)
         report(f"read {path}, {len(result.frequency)} rows, {len(result.devices)} device totals")
-        for name, value in noise_figures(result, arguments.at, groups).items():
+        for name, value in noise_figures(result, arguments.at, groups, flat).items():
             if name == "nf_db":
                 lines.append((f"nf_{direction}_db", value))
             else:
@@ -165,6 +173,8 @@ def build_parser():
     noise.add_argument("dir", type=Path)
     noise.add_argument("--at", type=float, default=10e9)
     noise.add_argument("--group", action="append", default=[], metavar="NAME=PATTERN")
+    noise.add_argument("--netlist", type=Path, help="the netlist that holds the flat cell")
+    noise.add_argument("--flat", metavar="INSTANCE=CELL", help="the deck's instance of a flat extracted cell, whose devices join groups by their nets")
     noise.set_defaults(run=run_noise)
 
     worst = commands.add_parser("worst", help="largest or smallest measure among names matching a glob, from files that hold exactly the --expect names")

@@ -113,6 +113,54 @@ def sparameter_figures(forward, reverse, at, band, mu_band):
     }
 
 
+def flat_instance(device, instance):
+    """The instance in a flat cell that a noise device belongs to, or None: in n.xfwd.xmacro.x12.nr1
+    with the flat cell placed as xmacro, that is x12."""
+    path = device.lower().split(".")[1:]
+    if instance in path[:-1]:
+        return path[path.index(instance) + 1]
+    return None
+
+
+def group_members(power, pattern, flat):
+    """The devices of a noise group. The pattern holds alternatives separated by commas, so that one
+    group serves a schematic and an extracted run. A device is in the group when its name matches
+    an alternative, or when it lies in the flat cell and one of its nets contains one. A device in
+    the flat cell also joins through a net that links it alone to a member, as a ballast resistor
+    joins its emitter."""
+    patterns = [part.lower() for part in pattern.split(",") if part]
+    members = {device for device in power if any(device_matches(device, part) for part in patterns)}
+    if flat is None:
+        return sorted(members)
+    instance, nets = flat
+    placed = {device: flat_instance(device, instance) for device in power}
+    missing = sorted({name for name in placed.values() if name is not None and name not in nets})
+    if missing:
+        raise ReduceError(f"devices {listing(missing)} are not in the flat cell's netlist")
+
+    # seed the group with the instances that touch a net of the pattern
+    def named(net):
+        return any(part in net for part in patterns)
+
+    chosen = {name for name, connected in nets.items() if any(named(net) for net in connected)}
+
+    # follow nets that join exactly two instances, when neither end's net names the group
+    users = {}
+    for name, connected in nets.items():
+        for net in set(connected):
+            users.setdefault(net, set()).add(name)
+    links = {net: names for net, names in users.items() if len(names) == 2 and not named(net)}
+    grown = True
+    while grown:
+        grown = False
+        for names in links.values():
+            if len(names & chosen) == 1:
+                chosen |= names
+                grown = True
+    members |= {device for device, name in placed.items() if name in chosen}
+    return sorted(members)
+
+
 def device_matches(device, pattern):
     device, pattern = device.lower(), pattern.lower()
     if any(character in pattern for character in "*?["):
@@ -124,7 +172,7 @@ def noise_factor(result):
     return result.inoise ** 2 / (4 * BOLTZMANN * REFERENCE_TEMPERATURE * SOURCE_RESISTANCE)
 
 
-def noise_figures(result, at, groups):
+def noise_figures(result, at, groups, flat=None):
     path = result.path
     factor = noise_factor(result)
     figures = {"nf_db": float(10 * np.log10(value_at(result.frequency, factor, at, path)))}
@@ -145,7 +193,7 @@ def noise_figures(result, at, groups):
 
     # sum the power of each group
     for name, pattern in groups:
-        members = [device for device in power if device_matches(device, pattern)]
+        members = group_members(power, pattern, flat)
         if not members:
             raise ReduceError(f"{path}: group {name} ({pattern}) matches no device")
         figures[f"share_{name}"] = sum(power[device] for device in members) / total

@@ -256,3 +256,42 @@ def write_touchstone(path, network, comments):
         pairs = (s[0, 0], s[1, 0], s[0, 1], s[1, 1])
         lines.append(f"{frequency / 1e9:.10g} " + " ".join(f"{value.real:.9e} {value.imag:.9e}" for value in pairs))
     Path(path).write_text("\n".join(lines) + "\n", encoding="ascii")
+
+
+def read_flat_cell(path, cell):
+    """The nets of each instance in one subcircuit of a SPICE netlist, by lower-case instance name."""
+    path = Path(path)
+    text = read_text(path)
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    nets, inside = {}, False
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        elif keyword == ".ends":
+            if inside:
+                break
+        elif inside:
+            nodes = [word for word in words[1:] if "=" not in word]
+            if keyword[0] == "x":
+                nodes = nodes[:-1]
+            elif keyword[0] in "rcl":
+                nodes = nodes[:2]
+            else:
+                raise ReduceError(f"{path} line {number}: no net list for a {keyword[0]} device in {cell}")
+            if not nodes:
+                raise ReduceError(f"{path} line {number}: {words[0]} has no nets")
+            nets[keyword] = [node.lower() for node in nodes]
+    else:
+        raise ReduceError(f"{path}: no subcircuit {cell}")
+    if not nets:
+        raise ReduceError(f"{path}: subcircuit {cell} is empty")
+    return nets

@@ -60,9 +60,4 @@ xccf cbf gnd cap_cmim w=25.8u l=25.8u
 xmpr on cdr cbr vcc sg13_hv_pmos w=40u l=0.4u ng=4 as=8p ad=8p ps=52u pd=52u
 xmnrt cbr cdr tap gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xccr cbr gnd cap_cmim w=25.8u l=25.8u
-
-* estimated wire loads
-cwtap tap gnd 50f
-cwcbf cbf gnd 40f
-cwcbr cbr gnd 40f
 .ends cascode_bias

@@ -76,15 +76,12 @@ xmp21 modeb mode vcc vcc sg13_hv_pmos w=2u l=0.4u as=0.6p ad=0.6p ps=4.6u pd=4.6
 xmn22 modex modeb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmp22 modex modeb vcc vcc sg13_hv_pmos w=4u l=0.4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* estimated wire loads
-cwenf enf gnd 60f
-cwenfb enfb gnd 60f
-cwenr enr gnd 60f
-cwenrb enrb gnd 60f
-cwclf clf gnd 60f
-cwclr clr gnd 60f
-cwcdf cdf gnd 40f
-cwcdr cdr gnd 40f
-cwmodex modex gnd 20f
-cwmodeb modeb gnd 20f
+* antenna diodes
+* dir and mode arrive on long tracks, and d1 and d2 carry a capacitor's top plate, all with
+* nothing but gates on them, so each gets a p+ diode in the pMOS well. The kit's n+ dantenna
+* would do as well, but its model's 0.7 us transit time stalls the transient at every edge.
+xdadir dir vcc dpantenna w=0.78u l=0.78u
+xdamode mode vcc dpantenna w=0.78u l=0.78u
+xdad1 d1 vcc dpantenna w=0.78u l=0.78u
+xdad2 d2 vcc dpantenna w=0.78u l=0.78u
 .ends control

@@ -96,8 +96,10 @@ xrb7 rb6 rb7 gnd rppd w=0.5u l=7u
 xrb8 rb7 rbase gnd rppd w=0.5u l=7u
 
 * beta helper
-* npn13G2v because its collector is at vcc
-xqh vcc r vb gnd npn13G2v le=1u
+* npn13G2v, its collector near vcc. 2 kohm drops about 0.25 V of its current, which holds its
+* VCE under the 2.2 V vce_max of its model card at 2.7 V.
+xqh hc r vb gnd npn13G2v le=1u
+xrhc vcc hc gnd rppd w=0.5u l=3.8u
 * 14.4 kohm bleeds 60 uA, so the helper stays fast when the cells' base current is small
 xrbl vb gnd gnd rppd w=0.5u l=28u
 * 15 pF sets the loop crossover near 45 MHz, below the pole of the rail caps behind the switches

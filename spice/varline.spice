@@ -5,11 +5,14 @@
 .include mode_bias.spice
 .include cascode_bias.spice
 .include control.spice
+.include line_ends.spice
+.include decoupling.spice
 .include lines.spice
 .include varline_core.spice
-.include periphery.spice
+.include varline_macro.spice
 
+* the drawn macro with its twelve coils at their sites
 .subckt varline rf1 rf2 vcc gnd iref dir mode
-xcore a1 a2 a3 a4 b1 b2 b3 b4 cbf cbr tap iref modex modeb enf enfb enr enrb clf clr vcc gnd varline_core
-xring rf1 rf2 a1 a2 a3 a4 b1 b2 b3 b4 cbf cbr tap modex modeb enf enfb enr enrb clf clr vcc gnd dir mode periphery
+xmacro rf1 rf2 vcc gnd iref dir mode pa a1 a2 a3 a4 ta tb b1 b2 b3 b4 pb varline_macro
+xlines pa pb a1 a2 a3 a4 b1 b2 b3 b4 ta tb vcc lines
 .ends varline

@@ -129,3 +129,44 @@ def test_group_without_device_fails(tmp_path, progress):
     message = failure("noise", tmp_path, "--group", "switch=nokit_switch")
     assert "group switch (nokit_switch) matches no device" in message
     progress(message)
+
+
+FLAT_CELL = CASES / "flat_noise" / "flat_cell.spice"
+FLAT_GROUPS = ("--netlist", FLAT_CELL, "--flat", "xmacro=flatcell",
+               "--group", "cells_f=xcore_xf", "--group", "cells_r=xcore_xr", "--group", "source=rs")
+
+
+def test_flat_cell_groups(tmp_path, progress):
+    progress("simulate a flat cell whose devices carry numbers, not schematic names")
+    run = tmp_path / "run"
+    simulate("flat_noise/flat_noise.cir", tmp_path / "sim", "noise.txt", run / "noise_dir0.txt")
+    shutil.copy(run / "noise_dir0.txt", run / "noise_dir1.txt")
+    values = figures("noise", run, *FLAT_GROUPS)
+
+    # Each chain from the input to ground makes the noise current of its total resistance, the
+    # source at 290 K and the cell at 300.15 K. x3 belongs to the forward chain only through net_3_1.
+    weights = {"cells_f": 300.15 / 3e3, "cells_r": 300.15 / 2e3, "other": 300.15 / 1e3, "source": 290 / 50}
+    total = sum(weights.values())
+    for name in ("cells_f", "cells_r", "source"):
+        assert values[f"share_{name}_fwd"] == pytest.approx(weights[name] / total, rel=1e-3), name
+    progress(f"forward chain share {values['share_cells_f_fwd']:.5f}, reverse {values['share_cells_r_fwd']:.5f}")
+
+    # by name alone no device of the flat cell is in a cell group
+    message = failure("noise", run, "--group", "cells_f=xcore_xf")
+    assert "group cells_f (xcore_xf) matches no device" in message
+
+
+def test_flat_cell_without_its_devices_fails(tmp_path, progress):
+    progress("reduce against a netlist that lacks one of the noisy devices")
+    run = tmp_path / "run"
+    simulate("flat_noise/flat_noise.cir", tmp_path / "sim", "noise.txt", run / "noise_dir0.txt")
+    shutil.copy(run / "noise_dir0.txt", run / "noise_dir1.txt")
+    short = tmp_path / "short.spice"
+    short.write_text("\n".join(line for line in FLAT_CELL.read_text().splitlines() if not line.startswith("X5")) + "\n")
+    message = failure("noise", run, "--netlist", short, "--flat", "xmacro=flatcell", "--group", "cells_f=xcore_xf")
+    assert "x5" in message and "not in the flat cell's netlist" in message
+    progress(message)
+    message = failure("noise", run, "--netlist", FLAT_CELL, "--flat", "xmacro=nokit_cell", "--group", "cells_f=xcore_xf")
+    assert "no subcircuit nokit_cell" in message
+    message = failure("noise", run, "--flat", "xmacro=flatcell", "--group", "cells_f=xcore_xf")
+    assert "--flat needs --netlist" in message

@@ -24,15 +24,15 @@ set wr_singlescale
 set wr_vecnames
 * ports and cell nodes, by their extracted names
 save v(rf1) v(rf2) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4)
-+ v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.xcore.xf1_mid) v(xdut.xcore.xf2_mid)
-+ v(xdut.xcore.xf3_mid) v(xdut.xcore.xf4_mid) v(xdut.xcore.xr1_mid) v(xdut.xcore.xr2_mid) v(xdut.xcore.xr3_mid) v(xdut.xcore.xr4_mid)
-+ v(xdut.xcore.xf1_e1a) v(xdut.xcore.xf2_e1a) v(xdut.xcore.xf3_e1a) v(xdut.xcore.xf4_e1a) v(xdut.xcore.xr1_e1a) v(xdut.xcore.xr2_e1a)
-+ v(xdut.xcore.xr3_e1a) v(xdut.xcore.xr4_e1a)
++ v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.xmacro.xcore_xf1_mid) v(xdut.xmacro.xcore_xf2_mid)
++ v(xdut.xmacro.xcore_xf3_mid) v(xdut.xmacro.xcore_xf4_mid) v(xdut.xmacro.xcore_xr1_mid) v(xdut.xmacro.xcore_xr2_mid) v(xdut.xmacro.xcore_xr3_mid) v(xdut.xmacro.xcore_xr4_mid)
++ v(xdut.xmacro.xcore_xf1_e1a) v(xdut.xmacro.xcore_xf2_e1a) v(xdut.xmacro.xcore_xf3_e1a) v(xdut.xmacro.xcore_xf4_e1a) v(xdut.xmacro.xcore_xr1_e1a) v(xdut.xmacro.xcore_xr2_e1a)
++ v(xdut.xmacro.xcore_xr3_e1a) v(xdut.xmacro.xcore_xr4_e1a)
 tran 1p 51n 0 1p
 wrdata amplifier_tran.txt v(rf1) v(rf2) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4)
-+ v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.xcore.xf1_mid) v(xdut.xcore.xf2_mid)
-+ v(xdut.xcore.xf3_mid) v(xdut.xcore.xf4_mid) v(xdut.xcore.xr1_mid) v(xdut.xcore.xr2_mid) v(xdut.xcore.xr3_mid) v(xdut.xcore.xr4_mid)
-+ v(xdut.xcore.xf1_e1a) v(xdut.xcore.xf2_e1a) v(xdut.xcore.xf3_e1a) v(xdut.xcore.xf4_e1a) v(xdut.xcore.xr1_e1a) v(xdut.xcore.xr2_e1a)
-+ v(xdut.xcore.xr3_e1a) v(xdut.xcore.xr4_e1a)
++ v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.xmacro.xcore_xf1_mid) v(xdut.xmacro.xcore_xf2_mid)
++ v(xdut.xmacro.xcore_xf3_mid) v(xdut.xmacro.xcore_xf4_mid) v(xdut.xmacro.xcore_xr1_mid) v(xdut.xmacro.xcore_xr2_mid) v(xdut.xmacro.xcore_xr3_mid) v(xdut.xmacro.xcore_xr4_mid)
++ v(xdut.xmacro.xcore_xf1_e1a) v(xdut.xmacro.xcore_xf2_e1a) v(xdut.xmacro.xcore_xf3_e1a) v(xdut.xmacro.xcore_xf4_e1a) v(xdut.xmacro.xcore_xr1_e1a) v(xdut.xmacro.xcore_xr2_e1a)
++ v(xdut.xmacro.xcore_xr3_e1a) v(xdut.xmacro.xcore_xr4_e1a)
 .endc
 .end

@@ -9,10 +9,15 @@ vdir dirsrc 0 {dirlevel*vdd}
 rdir dirsrc dir 1k
 rmode mode 0 1k
 
-* core with its bias blocks
-xcore a1 a2 a3 a4 b1 b2 b3 b4 cbf cbr tap iref modex modeb enf enfb enr enrb clf clr vcc 0 varline_core
-xcascode cdf cdr cbf cbr tap vcc 0 cascode_bias
-xcontrol dir mode enf enfb enr enrb clf clr cdf cdr modex modeb vcc 0 control
+* the macro, its ports terminated and its line ends held at DC
+* The coils are left out, so the line ends meet no cell: 1 Gohm only gives them a DC path.
+xmacro rf1 rf2 vcc 0 iref dir mode pa a1 a2 a3 a4 ta tb b1 b2 b3 b4 pb varline_macro
+rrf1 rf1 0 50
+rrf2 rf2 0 50
+rpa pa 0 1g
+rpb pb 0 1g
+rta ta 0 1g
+rtb tb 0 1g
 
 * line node feeds at the amplifier's operating point
 * 100 nH is 6.3 kohm at 10 GHz, and the reduction takes it out of the port admittance

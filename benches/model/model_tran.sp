@@ -11,7 +11,8 @@ bs1 s1 0 v = {w1}*v(drive)
 bs2 s2 0 v = {w2}*v(drive)
 rs1 s1 rf1 50
 rs2 s2 rf2 50
-xlines rf1 rf2 a1 a2 a3 a4 b1 b2 b3 b4 vcc 0 lines
+xends rf1 rf2 pa pb ta tb 0 line_ends
+xlines pa pb a1 a2 a3 a4 b1 b2 b3 b4 ta tb vcc lines
 
 .control
 pre_osdi varline_cell.osdi
