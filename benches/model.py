@@ -25,6 +25,7 @@ PORT_Z0 = 50.0
 FEED_HENRY = 100e-9
 POSITIONS = (1, 2, 3, 4)
 MODEL_BLOCKS = ("lines", "line_ends")
+LINE_ENDS = ("rf1", "rf2", "pa", "pb", "ta", "tb")
 SATURATION_POSITION = 2
 DIRECTIONS = {"fwd": 0, "rev": 1}
 
@@ -344,10 +345,47 @@ def cell_saturation(folder, header, netlist, direction, bias, guess, cell):
 
 # model amplifier
 
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)\w*", text)
+    if not match:
+        raise BenchError(f"cannot read the value {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def line_end_loads(netlist):
+    """The extracted wiring capacitance on the macro's line-end nets, as the subcircuit
+    line_end_loads. The model amplifier takes its line ends from the schematic, so these carry
+    what the layout adds to them: a capacitor between two line-end nets stays between them, and
+    one to any other net goes to ground, since those nets are supplies or quiet at 10 GHz."""
+    lines = []
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    start = next((k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "varline_macro"]), None)
+    if start is None:
+        raise BenchError(f"{netlist} holds no varline_macro")
+    loads = []
+    for line in lines[start + 1:]:
+        words = line.split()
+        if words and words[0].lower() == ".ends":
+            break
+        if len(words) >= 4 and words[0][0] in "cC":
+            first, second = (node if node in LINE_ENDS else "0" for node in words[1:3])
+            if first != second:
+                loads.append(f"c{len(loads) + 1} {first} {second} {spice_number(words[3]):.6g}")
+    if not loads:
+        raise BenchError(f"{netlist}: no wiring capacitance on the line ends")
+    return "\n".join([f".subckt line_end_loads {' '.join(LINE_ENDS)}", *loads, ".ends line_end_loads"]) + "\n"
+
+
 def model_setup(header, netlist, direction, cells, isat, extra=""):
     # the netlist brings the coil, so the lines are the transistor amplifier's own; the line ends
-    # are their schematic
+    # are their schematic with the extracted wiring loads of the macro's own
     lines = [f".include {path}" for path in (header, netlist, SPICE / "lines.spice", SPICE / "line_ends.spice")]
+    lines.append(line_end_loads(netlist))
     for k, cell in cells.items():
         values = " ".join(f"{name}={cell[name]:.6g}" for name in ("gm", "tau", "gin", "cin", "gout", "cout"))
         lines.append(f".model cell{k} varline_cell {values} isat={isat:.6g}")

@@ -12,8 +12,10 @@ from results import ResultsError, limit_text, margin, read_config  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = [
-    ("signoff/crossings/varline.toml", "signoff/varline.toml", ["sp_full", "sp_low", "noise", "supply", "vce", "startup"]),
+    ("signoff/crossings/varline.toml", "signoff/varline.toml",
+     ["sp_full", "sp_low", "noise", "supply", "vce", "startup", "ground"]),
     ("signoff/crossings/varline_core.toml", "signoff/varline_core.toml", ["core"]),
+    ("signoff/crossings/varline_macro.toml", "signoff/varline_macro.toml", ["macro"]),
 ]
 TABLE = ROOT / "doc" / "crossings.rst"
 

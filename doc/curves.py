@@ -47,8 +47,8 @@ def report(message):
 
 def source(run):
     if core_source(run) == "extracted layout":
-        return "extracted varline_core"
-    return "varline_core schematic"
+        return "extracted varline_macro"
+    return "varline_macro schematic"
 
 
 def caption(figure, runs):

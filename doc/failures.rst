@@ -163,3 +163,90 @@ four cells' currents add on line B and swing the last collectors further. The st
 op1db_stretch is taken from the model as the specification asks, and doc/linearity.md
 gives both figures from `make compression`. Not fixed: fitting isat to the whole amplifier
 would no longer take the cell parameters from a cell bench.
+
+Far cell's base bias dropped 1.08 mV on the drawn rails
+-------------------------------------------------------
+
+The first ground and rail network of the repaired core put the far reverse cell's base feed
+1.076 mV below the mode bias's vbr pin, against the 1 mV that the macro holds, with 20 uA of
+base current in each on cell. Cause: the 4 um Metal4 band track over 700 um, and 3 um
+channel tracks from the mode bias to the junction columns. Fix: each cell doubles its base
+rail's track on Metal5 up to Ccb's plate, and the channel tracks of vbf and vbr are 5 um.
+The drop is now 0.914 mV (vbr) and 0.700 mV (vbf). Run: ``make layout``.
+
+Magic found no npn13G2 under an Activ no-fill shape
+---------------------------------------------------
+
+The first no-fill marking put every filled layer, Activ and GatPoly included, over the HBT
+rows. LVS of varline_core then found 2 npn13G2 where the schematic has 74. Cause: Magic
+reads the Activ no-fill purpose (1/23) onto a plane that its npn13G2 recognition sees, and
+finds no device under it. Fix: the HBT rows are marked on the metals only; the kit's Activ and
+GatPoly fill keeps its own distance from devices. Run: ``signoff run
+signoff/varline_core.toml --only lvs``.
+
+Macro's MIM area over the kit's recommended maximum
+---------------------------------------------------
+
+The first macro held 181,876 um2 of MIM, over the 174,800 um2 that the kit recommends for a
+whole chip (DRC rule MIM.gR, which signoff's DRC runs). Cause: the supply decoupling's
+96 pF damped branch was twelve 73 um MIMs. Fix: that branch is a bank of 56 thick-oxide
+nMOS gate capacitors (4.4 fF/um2 against 1.5, about 37 ohm each in the kit's model, so
+0.7 ohm as a bank in series with the 3 ohm damping resistor), and the macro now holds
+117,928 um2 of MIM. Runs: ``signoff run signoff/varline_macro.toml --only drc`` before and
+after; the gate capacitance and series resistance were read from an AC sweep of one device
+on its own.
+
+TopMetal2 stubs over 30 um wide
+-------------------------------
+
+A 60 um TopMetal2 stub from the decoupling's ground pin to the ground bus needed slits (rule
+Slt.c.TM2). Fix: every stub from a block's supply or ground pin to a bus is drawn in fingers
+of at most 24 um, 3 um apart. Run: ``signoff run signoff/varline_macro.toml --only drc``.
+
+Gates alone on long tracks broke the antenna rules
+--------------------------------------------------
+
+The kit's antenna deck found 24 Ant.b violations on the macro: the gates of the dir and mode
+buffers on their Metal4 tracks from the macro's edge, and the gates after the two delay
+capacitors, whose TopMetal1 top plates carry 640 um2 each. Fix attempt 1: the kit's n+
+dantenna on each of the four nets. The antenna check then passed, but the supply and
+start-up transients stalled at the first dir or mode edge ("Timestep too small ... trouble
+with node d.xdut.xmacro.xcontrol.xdadir.d1#internal"), on the schematic and extracted alike:
+the dantenna model has a 0.7 us transit time behind a series resistance of hundreds of
+kohm. Fix: a p+ dpantenna in the buffer pMOS well on each net, whose model has none of
+that. ``make antenna`` reports no violation, and the transients pass the edges. Runs:
+``make antenna``, and ``signoff sim signoff/varline.toml supply --corner tt`` stalled and then
+passed.
+
+Beta helper over the npn13G2v limit
+-----------------------------------
+
+With every HBT of the macro held to its limit at 2.7 V, the beta helper xqh, whose collector
+sat on vcc, reached 2.19 V at tt and 2.25 V at fast_hot against the 2.2 V vce_max of the
+npn13G2v model card. Fix: 2 kohm (rppd) in its collector drops about 0.25 V of its current;
+it now reaches 1.95 V at fast_hot. Runs: ``signoff sim signoff/varline.toml vce --corner
+fast_hot --schematic`` before and after.
+
+Line ends of the drawn macro spoiled the port match
+---------------------------------------------------
+
+With the macro drawn, S11 and S22 missed -7 dB at tt (-6.7 and -6.1 dB forward, -6.0 and
+-7.0 dB reverse, worst near 18 GHz) and S21 fell from 15.0 to 14.2 dB. Cause: the port
+couplings' bottom plates put about 81 fF on pa and pb, the feed from rf1 to the left edge
+45 fF on rf1, and the run from tb to choke B 54 fF on tb, none of which the 200 pH end
+sections allowed for. A sweep of the end sections on the extracted macro at the four
+corners (a scratch deck on the netlist of the run below, not kept) showed that shorter ends
+make it worse and longer ones better: with every section at 400 pH the worst match is
+-8.7 dB (S22 forward, fast_hot) and S21 at 10 GHz 13.8 dB or more. Fix: every line section
+is 400 pH, so each line end is a whole section to a node of about 85 fF. Run: ``signoff sim
+signoff/varline.toml sp_full --corner tt`` with the core drawn into the macro.
+
+Model amplifier without the macro's line-end wiring
+---------------------------------------------------
+
+With the macro drawn, model_agreement missed at tt (1.56 dB), because the transistor
+amplifier's line ends now carry the extracted wiring above while the model amplifier took
+its port couplings and terminations from the schematic alone. Fix: the model bench reads
+the wiring capacitance of rf1, rf2, pa, pb, ta and tb from the extracted macro of the same
+run and adds it to the model amplifier's line ends. Run: ``signoff sim signoff/varline.toml
+model --corner tt``.

@@ -142,7 +142,7 @@ def run_touchstone(arguments):
                     f"Varline S-parameters, corner {folder.name}, {supply:g} V, {temperature:g} C",
                     f"{description}, {DIR_STATES[direction]}",
                     "port 1 = rf1, port 2 = rf2, 50 ohm",
-                    f"varline_core from its {core}, every other cell from its schematic",
+                    f"varline_macro from its {core}, the coils from their schematic",
                     f"run: {command}",
                     f"bench output: {path}",
                     f"written by: {writer}",

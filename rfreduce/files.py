@@ -15,7 +15,7 @@ NOISE_PREFIXES = ("frequency", "inoise_", "onoise_")
 MEASURE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 TEMPERATURE_LINE = re.compile(r"^\.temp\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 SUPPLY_LINE = re.compile(r"^\.param\s.*?\bvdd\s*=\s*([^\s{}]+)", re.IGNORECASE | re.MULTILINE)
-CORE = "varline_core"
+CORE = "varline_macro"
 
 
 @dataclass

@@ -12,7 +12,7 @@ COMMAND = "signoff sim signoff/varline.toml sp_full sp_low --corner tt,slow_hot 
 CONDITIONS = {"tt": (2.5, 27), "slow_hot": (2.3, 105)}
 
 
-def make_run(run, core_header="* varline_core, extracted by Magic"):
+def make_run(run, core_header="* varline_macro, extracted by Magic"):
     # lay out the folders as signoff sim leaves them, with the lines of run.sp that rfreduce reads
     for bench in ("sp_full", "sp_low"):
         for corner, (supply, temperature) in CONDITIONS.items():
@@ -22,7 +22,7 @@ def make_run(run, core_header="* varline_core, extracted by Magic"):
             shutil.copy(AMPLIFIER / "sp_dir1.txt", folder)
             (folder / "run.sp").write_text(f"* run at {corner}\n.temp {temperature}\n.param vdd=2.5\n.param vdd={supply}\n.end\n")
     (run / "netlists").mkdir()
-    (run / "netlists" / "varline_core.spice").write_text(f"{core_header}\n.subckt varline_core a1 b1\n.ends\n")
+    (run / "netlists" / "varline_macro.spice").write_text(f"{core_header}\n.subckt varline_macro a1 b1\n.ends\n")
     (run / "command.txt").write_text(COMMAND + "\n")
 
 
@@ -58,7 +58,7 @@ def test_round_trip(tmp_path, progress):
             assert f"corner {corner}, {supply:g} V, {temperature:g} C" in comments
             assert "full mode, mode pin low" in comments
             assert ("dir pin low" if direction == "fwd" else "dir pin high") in comments
-            assert "varline_core from its extracted layout" in comments
+            assert "varline_macro from its extracted layout" in comments
             assert f"run: {COMMAND}" in comments
     progress(f"{len(written)} files read back as written")
 
@@ -66,10 +66,10 @@ def test_round_trip(tmp_path, progress):
 def test_schematic_core_is_named(tmp_path, progress):
     progress("label a run whose core came from its schematic")
     run, out = tmp_path / "run", tmp_path / "out"
-    make_run(run, core_header="* varline_core schematic")
+    make_run(run, core_header="* varline_macro schematic")
     figures("touchstone", run, out)
     text = (out / "varline_tt_low_rev.s2p").read_text()
-    assert "! varline_core from its schematic" in text
+    assert "! varline_macro from its schematic" in text
     assert "extracted" not in text
 
 

@@ -9,6 +9,7 @@ vcc vcc 0 0
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 xends p1 p2 pa pb ta tb 0 line_ends
+xloads p1 p2 pa pb ta tb line_end_loads
 xlines pa pb a1 a2 a3 a4 b1 b2 b3 b4 ta tb vcc lines
 
 .control

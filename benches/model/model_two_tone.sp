@@ -15,6 +15,7 @@ bs2 s2 0 v = {w2}*v(drive)
 rs1 s1 rf1 50
 rs2 s2 rf2 50
 xends rf1 rf2 pa pb ta tb 0 line_ends
+xloads rf1 rf2 pa pb ta tb line_end_loads
 xlines pa pb a1 a2 a3 a4 b1 b2 b3 b4 ta tb vcc lines
 
 .control
