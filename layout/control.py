@@ -7,8 +7,9 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import LINE_WIDTH, RISER_PITCH, Resistor, draw_mos_row  # noqa: E402
-from kit import VIA_PAD, VIA_PITCH, Canvas, load_kit, new_layout, pcell, shapes_of, snap  # noqa: E402
+from devices import (CAP_MARGIN, LANDING, LINE_WIDTH, PLATE_SPACE, RISER_PITCH, TOP_VIA, TOP_VIA_ENCLOSURE,  # noqa: E402
+                     Resistor, draw_capacitor, draw_mos_row, draw_risers, draw_tracks, track_heights)
+from kit import VIA_PAD, Canvas, load_kit, new_layout, pcell, shapes_of, snap  # noqa: E402
 
 # device sizes from spice/control.spice, as PCell parameters
 UNIT_NMOS = {"w": "1u", "l": "0.45u"}      # xmn1..6, xmn11, xmn12, xmn19..21: buffer stages and parallel legs
@@ -89,10 +90,7 @@ DELAY_LIFT = 0.6        # lower body end over the block's bottom, clear of the l
 CHANNEL_GAP = 1.5       # top of the blocks to the first track
 TRACK = 0.5             # Metal4 signal track
 POWER_TRACK = 2.0       # vcc and gnd tracks, under one row of TopVia2 in the pin stacks
-TRACK_SPACE = 0.4
 CAP_GAP = 4.0           # Metal5 to Metal5, room for a top plate's landing between two caps
-CAP_MARGIN = 2.0        # plates to the cell's left and top edges
-LANDING = 1.6           # Metal5 under 2 x 2 TopVia1 with 0.1 um to spare
 PIN_WIDTH = 1.0
 PIN_LENGTH = 1.0
 PIN_SPACE = 3.0         # signal pin centre to centre
@@ -103,9 +101,6 @@ POWER_MARGIN = 4.0      # caps' last landing to the first power pin, and the las
 MAX_HEIGHT = 170.0
 
 # kit rules (um)
-PLATE_SPACE = 0.6       # Metal5 to a plate wider than 10 um
-TOP_VIA = 0.42          # TopVia1 size and space
-TOP_VIA_ENCLOSURE = 0.42  # by TopMetal1
 DIODE_METAL_MARGIN = 0.05  # Metal1 past a dpantenna's own, which meets its contacts edge to edge (M1.c1)
 
 
@@ -193,32 +188,6 @@ def track_width(net):
     return POWER_TRACK if net in POWER_PORTS else TRACK
 
 
-def track_heights(bottom):
-    """The centre of each net's Metal4 track, from the bottom of the channel up; returns them and the top."""
-    tracks, y = {}, bottom
-    for net in TRACK_ORDER:
-        tracks[net] = snap(y + track_width(net) / 2)
-        y += track_width(net) + TRACK_SPACE
-    return tracks, y - TRACK_SPACE
-
-
-def draw_risers(canvas, points, tracks):
-    """Metal3 from each point up to its net's Metal4 track; returns the x of each riser by net."""
-    risers = defaultdict(list)
-    for net, places in points.items():
-        for x, y, layer in places:
-            canvas.via(x, y, layer, "Metal3", net)
-            canvas.wire("Metal3", (x, y), (x, tracks[net]), VIA_PAD, net)
-            canvas.via(x, tracks[net], "Metal3", "Metal4", net)
-            risers[net].append(x)
-    return risers
-
-
-def draw_tracks(canvas, tracks, reach):
-    for net, (left, right) in reach.items():
-        canvas.wire("Metal4", (left, tracks[net]), (right, tracks[net]), track_width(net), net)
-
-
 def widen(reach, net, *xs):
     low, high = reach.get(net, (min(xs), max(xs)))
     reach[net] = (min(low, *xs), max(high, *xs))
@@ -226,51 +195,13 @@ def widen(reach, net, *xs):
 
 # capacitors
 
-def draw_capacitor(canvas, params, x, top_net, bottom_net, tracks, height, reach):
-    """A cmim whose Metal5 starts at x, as low as its two tracks allow, its bottom plate dropped onto its
-    net's track and its top plate taken right to a landing over its own track. Returns the landing's centre."""
-    cell = pcell(canvas.layout, "cmim", params)
-    plate = shapes_of(cell, "Metal5")[0]
-    top_plate = shapes_of(cell, "TopMetal1")[0]
-    extent = TOP_VIA * 1.5 + TOP_VIA_ENCLOSURE
-    lift = max(CAP_MARGIN - plate.bottom, tracks[top_net] + extent - top_plate.top,
-               tracks[bottom_net] + VIA_PAD - plate.top)
-    if plate.top + lift > height - CAP_MARGIN or tracks[top_net] - extent < top_plate.bottom + lift:
-        raise RuntimeError(f"control: a {params} cmim cannot reach both the {top_net} and {bottom_net} tracks")
-    shift = db.DVector(snap(x - plate.left), snap(lift))
-    canvas.place(cell, shift.x, shift.y)
-    plate = plate.moved(shift)
-    top_plate = top_plate.moved(shift)
-    canvas.claim("Metal5", plate, bottom_net)
-    canvas.claim("TopMetal1", top_plate, top_net)
-    canvas.nofill_mim(plate)
-
-    # drop the bottom plate onto its track
-    columns = int((plate.width() - 2 * VIA_PAD) / (2 * VIA_PITCH))
-    for column in range(columns):
-        via_x = plate.left + VIA_PAD + (column + 0.5) * 2 * VIA_PITCH
-        canvas.via(via_x, tracks[bottom_net], "Metal4", "Metal5", bottom_net, rows=2)
-    widen(reach, bottom_net, plate.left + VIA_PAD, plate.right - VIA_PAD)
-
-    # land the top plate on Metal5 beside the cap, over its track
-    landing = snap(plate.right + PLATE_SPACE + LANDING / 2)
-    y = tracks[top_net]
-    canvas.box("Metal5", landing - LANDING / 2, y - LANDING / 2, landing + LANDING / 2, y + LANDING / 2, top_net)
-    canvas.box("TopMetal1", top_plate.right - LANDING, y - extent, landing + extent, y + extent, top_net)
-    for dx in (-TOP_VIA, TOP_VIA):
-        for dy in (-TOP_VIA, TOP_VIA):
-            cx, cy = landing + dx, y + dy
-            canvas.box("TopVia1", cx - TOP_VIA / 2, cy - TOP_VIA / 2, cx + TOP_VIA / 2, cy + TOP_VIA / 2)
-    canvas.via(landing, y, "Metal4", "Metal5", top_net, columns=2)
-    widen(reach, top_net, landing)
-    return landing
-
-
 def draw_capacitors(canvas, tracks, height, reach):
     """xcd1 and xcd2 from the left over the channel; returns the right end of the last landing's TopMetal1."""
     x = CAP_MARGIN
     for params, top_net, bottom_net in CAPACITORS:
-        landing = draw_capacitor(canvas, params, x, top_net, bottom_net, tracks, height, reach)
+        landing, plate = draw_capacitor(canvas, params, x, top_net, bottom_net, tracks, height)
+        widen(reach, bottom_net, plate.left + VIA_PAD, plate.right - VIA_PAD)
+        widen(reach, top_net, landing)
         x = landing - LANDING / 2 - PLATE_SPACE + CAP_GAP
     return landing + TOP_VIA * 1.5 + TOP_VIA_ENCLOSURE
 
@@ -327,7 +258,7 @@ def draw_control(layout):
         raise RuntimeError(f"control: no track for {sorted(missing)}")
 
     # run the risers into the channel
-    tracks, channel_top = track_heights(blocks_top + CHANNEL_GAP)
+    tracks, channel_top = track_heights(TRACK_ORDER, track_width, blocks_top + CHANNEL_GAP)
     height = snap(channel_top + PIN_ZONE)
     if height > MAX_HEIGHT:
         raise RuntimeError(f"control: {height:.2f} um high, over {MAX_HEIGHT} um")
@@ -339,7 +270,7 @@ def draw_control(layout):
     pins, power_right = draw_power_pins(canvas, tracks, height, snap(caps_right + POWER_MARGIN), reach)
     width = snap(max(blocks_right, power_right + POWER_MARGIN))
     pins.update(draw_signal_pins(canvas, risers, tracks, height, width, reach))
-    draw_tracks(canvas, tracks, reach)
+    draw_tracks(canvas, tracks, reach, track_width)
 
     # check the wiring against the nets it was drawn for
     if shorts := canvas.shorts():

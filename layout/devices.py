@@ -4,7 +4,7 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from kit import CONTACT, METALS, VIA_PAD, kit_cell, pcell, shapes_of, snap
+from kit import CONTACT, METALS, VIA_PAD, VIA_PITCH, kit_cell, pcell, shapes_of, snap
 
 # placement and wiring (um)
 ARRAY_GAP = 3.0         # between npn cells, room for an emitter line
@@ -23,7 +23,14 @@ PTAP_HEIGHT = 0.6       # substrate taps under the npn blocks
 WELL_MARGIN = 0.62      # NWell past a pMOS active, as the PCell draws it
 TAP_WELL_MARGIN = 0.24  # NWell past an n-tap, as the PCell draws it
 
+TRACK_SPACE = 0.4       # Metal4 tracks of a channel over a block
+CAP_MARGIN = 2.0        # a capacitor plate to the block's top edge
+LANDING = 1.6           # Metal5 under 2 x 2 TopVia1 with 0.1 um to spare
+
 # kit rules (um)
+PLATE_SPACE = 0.6       # Metal5 to a plate wider than 10 um
+TOP_VIA = 0.42          # TopVia1 size and space
+TOP_VIA_ENCLOSURE = 0.42  # by TopMetal1
 STRIP_PAD = 0.3         # Metal1 across a 0.16 um strip at a via, 0.05 um past each side of Via1
 GATE_OVERHANG = 0.18    # PCell poly past the active
 GATE_BAR = 0.34         # poly strap over the gate ends, a contact and 0.09 um each side
@@ -239,3 +246,71 @@ def draw_mos_row(canvas, kind, devices):
         oxide += mos.oxide
     canvas.box("ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
     return points
+
+
+# channel of Metal4 tracks over a block
+
+def track_heights(order, width, bottom):
+    """The centre of each net's Metal4 track, from the bottom of the channel up, width(net) wide;
+    returns them and the channel's top."""
+    tracks, y = {}, bottom
+    for net in order:
+        tracks[net] = snap(y + width(net) / 2)
+        y += width(net) + TRACK_SPACE
+    return tracks, y - TRACK_SPACE
+
+
+def draw_risers(canvas, points, tracks):
+    """Metal3 from each block's points up to its net's Metal4 track; returns the x of each riser by net."""
+    risers = defaultdict(list)
+    for net, places in points.items():
+        for x, y, layer in places:
+            canvas.via(x, y, layer, "Metal3", net)
+            canvas.wire("Metal3", (x, y), (x, tracks[net]), VIA_PAD, net)
+            canvas.via(x, tracks[net], "Metal3", "Metal4", net)
+            risers[net].append(x)
+    return risers
+
+
+def draw_tracks(canvas, tracks, reach, width):
+    for net, (left, right) in reach.items():
+        canvas.wire("Metal4", (left, tracks[net]), (right, tracks[net]), width(net), net)
+
+
+def draw_capacitor(canvas, params, x, top_net, bottom_net, tracks, height):
+    """A cmim whose Metal5 starts at x, as low as its two tracks allow, its bottom plate dropped onto its
+    net's track and its top plate taken right to a landing over its own track. Returns the landing's
+    centre and the Metal5 plate."""
+    cell = pcell(canvas.layout, "cmim", params)
+    plate = shapes_of(cell, "Metal5")[0]
+    top_plate = shapes_of(cell, "TopMetal1")[0]
+    extent = TOP_VIA * 1.5 + TOP_VIA_ENCLOSURE
+    lift = max(CAP_MARGIN - plate.bottom, tracks[top_net] + extent - top_plate.top,
+               tracks[bottom_net] + VIA_PAD - plate.top)
+    if plate.top + lift > height - CAP_MARGIN or tracks[top_net] - extent < top_plate.bottom + lift:
+        raise RuntimeError(f"{canvas.cell.name}: a {params} cmim cannot reach both the {top_net} and {bottom_net} tracks")
+    shift = db.DVector(snap(x - plate.left), snap(lift))
+    canvas.place(cell, shift.x, shift.y)
+    plate = plate.moved(shift)
+    top_plate = top_plate.moved(shift)
+    canvas.claim("Metal5", plate, bottom_net)
+    canvas.claim("TopMetal1", top_plate, top_net)
+    canvas.nofill_mim(plate)
+
+    # drop the bottom plate onto its track
+    columns = int((plate.width() - 2 * VIA_PAD) / (2 * VIA_PITCH))
+    for column in range(columns):
+        via_x = plate.left + VIA_PAD + (column + 0.5) * 2 * VIA_PITCH
+        canvas.via(via_x, tracks[bottom_net], "Metal4", "Metal5", bottom_net, rows=2)
+
+    # land the top plate on Metal5 beside the cap, over its track
+    landing = snap(plate.right + PLATE_SPACE + LANDING / 2)
+    y = tracks[top_net]
+    canvas.box("Metal5", landing - LANDING / 2, y - LANDING / 2, landing + LANDING / 2, y + LANDING / 2, top_net)
+    canvas.box("TopMetal1", top_plate.right - LANDING, y - extent, landing + extent, y + extent, top_net)
+    for dx in (-TOP_VIA, TOP_VIA):
+        for dy in (-TOP_VIA, TOP_VIA):
+            cx, cy = landing + dx, y + dy
+            canvas.box("TopVia1", cx - TOP_VIA / 2, cy - TOP_VIA / 2, cx + TOP_VIA / 2, cy + TOP_VIA / 2)
+    canvas.via(landing, y, "Metal4", "Metal5", top_net, columns=2)
+    return landing, plate

@@ -7,10 +7,11 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import (ARRAY_GAP, EXIT, GATE_BAR, GATE_MARGIN, GATE_OVERHANG, LINE_MARGIN, LINE_PITCH, LINE_WIDTH,  # noqa: E402
-                     NPN_CELLS, PTAP_HEIGHT, RISER_PITCH, STRIP_PAD, TAP_HEIGHT, TAP_MARGIN, TAP_WELL_MARGIN,
-                     WELL_MARGIN, Mos, Npn, Resistor, draw_mos_row, draw_npn_rows, draw_ntap, draw_ptap)
-from kit import CONTACT, METAL_SPACE, VIA_PAD, VIA_PITCH, Canvas, load_kit, new_layout, pcell, shapes_of, snap, um  # noqa: E402
+from devices import (ARRAY_GAP, CAP_MARGIN, EXIT, GATE_BAR, GATE_MARGIN, GATE_OVERHANG, LANDING,  # noqa: E402
+                     LINE_MARGIN, LINE_PITCH, LINE_WIDTH, NPN_CELLS, PLATE_SPACE, PTAP_HEIGHT, RISER_PITCH, STRIP_PAD,
+                     TAP_HEIGHT, TAP_MARGIN, TAP_WELL_MARGIN, WELL_MARGIN, Mos, Npn, Resistor, draw_capacitor,
+                     draw_mos_row, draw_npn_rows, draw_ntap, draw_ptap, draw_risers, draw_tracks, track_heights)
+from kit import CONTACT, METAL_SPACE, VIA_PAD, VIA_PITCH, Canvas, load_kit, new_layout, snap, um  # noqa: E402
 
 # device sizes from spice/mode_bias.spice, as PCell parameters
 INPUT_RESISTOR = {"w": "1u", "l": "9.5u"}             # xred1, xred2, xrem: 2.5 kohm under each input npn
@@ -92,19 +93,13 @@ PTAP_GAP = 0.6
 CHANNEL_GAP = 1.5       # top of the blocks to the first track
 TRACK = 0.5             # Metal4 signal track
 POWER_TRACK = 1.2       # vcc and gnd tracks, for two rows of Via4 from a plate
-TRACK_SPACE = 0.4
 CAP_GAP = 4.0           # Metal5 to Metal5, room for a top plate's landing between two caps
-CAP_MARGIN = 2.0        # plates to the cell's left and top edges, clear of the via stacks on the pins
-LANDING = 1.6           # Metal5 under 2 x 2 TopVia1 with 0.1 um to spare
 PIN_WIDTH = 2.0
 PIN_SPACE = 4.0         # pin centre to pin centre, room for the via stacks that land on them
 PIN_ZONE = 3.0          # last track to the top edge
 
 # kit rules (um)
 RESISTOR_HEAD = 0.28    # rppd body end to the centre of its contact head
-PLATE_SPACE = 0.6       # Metal5 to a plate wider than 10 um
-TOP_VIA = 0.42          # TopVia1 size and space
-TOP_VIA_ENCLOSURE = 0.42  # by TopMetal1
 
 
 
@@ -355,32 +350,6 @@ def track_width(net):
     return POWER_TRACK if net in ("vcc", "gnd") else TRACK
 
 
-def track_heights(bottom):
-    """The centre of each net's Metal4 track, from the bottom of the channel up; returns them and the top."""
-    tracks, y = {}, bottom
-    for net in TRACK_ORDER:
-        tracks[net] = snap(y + track_width(net) / 2)
-        y += track_width(net) + TRACK_SPACE
-    return tracks, y - TRACK_SPACE
-
-
-def draw_risers(canvas, points, tracks):
-    """Metal3 from each block's points up to its net's Metal4 track; returns the x of each riser by net."""
-    risers = defaultdict(list)
-    for net, places in points.items():
-        for x, y, layer in places:
-            canvas.via(x, y, layer, "Metal3", net)
-            canvas.wire("Metal3", (x, y), (x, tracks[net]), VIA_PAD, net)
-            canvas.via(x, tracks[net], "Metal3", "Metal4", net)
-            risers[net].append(x)
-    return risers
-
-
-def draw_tracks(canvas, tracks, reach):
-    for net, (left, right) in reach.items():
-        canvas.wire("Metal4", (left, tracks[net]), (right, tracks[net]), track_width(net), net)
-
-
 # capacitors
 
 def capacitors():
@@ -388,44 +357,6 @@ def capacitors():
     unit = dict(HELPER_CAP, l=f"{um(HELPER_CAP['l']) / HELPER_CAP_UNITS:g}u")
     rails = [(RAIL_CAP, "vbf", "gnd"), (RAIL_CAP, "vbr", "gnd"), (CORE_CAP, "pb", "vcc")]
     return [(unit, "r", "gnd")] * HELPER_CAP_UNITS + rails
-
-
-def draw_capacitor(canvas, params, x, top_net, bottom_net, tracks, height):
-    """A cmim whose Metal5 starts at x, as low as its two tracks allow, its bottom plate dropped onto its
-    net's track and its top plate taken right to a landing over its own track. Returns the landing's centre."""
-    cell = pcell(canvas.layout, "cmim", params)
-    plate = shapes_of(cell, "Metal5")[0]
-    top_plate = shapes_of(cell, "TopMetal1")[0]
-    reach = TOP_VIA * 1.5 + TOP_VIA_ENCLOSURE
-    lift = max(CAP_MARGIN - plate.bottom, tracks[top_net] + reach - top_plate.top,
-               tracks[bottom_net] + VIA_PAD - plate.top)
-    if plate.top + lift > height - CAP_MARGIN or tracks[top_net] - reach < top_plate.bottom + lift:
-        raise RuntimeError(f"mode_bias: a {params} cmim cannot reach both the {top_net} and {bottom_net} tracks")
-    shift = db.DVector(snap(x - plate.left), snap(lift))
-    canvas.place(cell, shift.x, shift.y)
-    plate = plate.moved(shift)
-    top_plate = top_plate.moved(shift)
-    canvas.claim("Metal5", plate, bottom_net)
-    canvas.claim("TopMetal1", top_plate, top_net)
-    canvas.nofill_mim(plate)
-
-    # drop the bottom plate onto its track
-    columns = int((plate.width() - 2 * VIA_PAD) / (2 * VIA_PITCH))
-    for column in range(columns):
-        x = plate.left + VIA_PAD + (column + 0.5) * 2 * VIA_PITCH
-        canvas.via(x, tracks[bottom_net], "Metal4", "Metal5", bottom_net, rows=2)
-
-    # land the top plate on Metal5 beside the cap, over its track
-    landing = snap(plate.right + PLATE_SPACE + LANDING / 2)
-    y = tracks[top_net]
-    canvas.box("Metal5", landing - LANDING / 2, y - LANDING / 2, landing + LANDING / 2, y + LANDING / 2, top_net)
-    canvas.box("TopMetal1", top_plate.right - LANDING, y - reach, landing + reach, y + reach, top_net)
-    for dx in (-TOP_VIA, TOP_VIA):
-        for dy in (-TOP_VIA, TOP_VIA):
-            cx, cy = landing + dx, y + dy
-            canvas.box("TopVia1", cx - TOP_VIA / 2, cy - TOP_VIA / 2, cx + TOP_VIA / 2, cy + TOP_VIA / 2)
-    canvas.via(landing, y, "Metal4", "Metal5", top_net, columns=2)
-    return landing
 
 
 # whole cell
@@ -469,7 +400,7 @@ def draw_capacitors(canvas, tracks, height, reach):
     """The cmim units from the left over the blocks and the channel; returns the right end."""
     x = CAP_MARGIN
     for params, top_net, bottom_net in capacitors():
-        landing = draw_capacitor(canvas, params, x, top_net, bottom_net, tracks, height)
+        landing, _ = draw_capacitor(canvas, params, x, top_net, bottom_net, tracks, height)
         reach[top_net] = [min(reach[top_net][0], landing), max(reach[top_net][1], landing)]
         x = landing - LANDING / 2 - PLATE_SPACE + CAP_GAP
     return x - CAP_GAP
@@ -504,7 +435,7 @@ def draw_mode_bias(layout):
 
     points, blocks_top, blocks_right = draw_blocks(canvas)
     (reference_x, reference_y, _), = points.pop("gnd_reference")
-    tracks, channel_top = track_heights(blocks_top + CHANNEL_GAP)
+    tracks, channel_top = track_heights(TRACK_ORDER, track_width, blocks_top + CHANNEL_GAP)
     height = snap(channel_top + PIN_ZONE)
     risers = draw_risers(canvas, points, tracks)
     reach = {net: [min(xs), max(xs)] for net, xs in risers.items()}
@@ -513,7 +444,7 @@ def draw_mode_bias(layout):
         reach[net] = [POWER_TRACK / 2, width - POWER_TRACK / 2]
     pins = draw_pins(canvas, risers, tracks, height, width, reach)
     pins["gnd_reference"] = db.DBox(reference_x, reference_y, reference_x, reference_y)
-    draw_tracks(canvas, tracks, reach)
+    draw_tracks(canvas, tracks, reach, track_width)
 
     # check the wiring against the nets it was drawn for
     if shorts := canvas.shorts():
