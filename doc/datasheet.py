@@ -176,7 +176,9 @@ def read_labels(path, cell=None):
 
 def layout_text(cell, gds, size, ports, labels, extracted):
     width, height = size
-    found = {name: (layer, x, y) for name, layer, x, y in labels}
+    found = {}
+    for name, layer, x, y in labels:
+        found.setdefault(name, []).append((layer, x, y))
     missing = [port for port in ports if port not in found]
     if missing:
         raise ResultsError(f"{gds}: no label for port {', '.join(missing)} of {cell}")
@@ -185,7 +187,7 @@ def layout_text(cell, gds, size, ports, labels, extracted):
             f"{cell} measures {width:g} by {height:g} um. The size and the port labels below were read by "
             f"`make datasheet` from {gds}, whose outline and labels match the layout that `signoff run` "
             f"extracted ({extracted}). Each position is that of the port's label, from the lower-left "
-            "corner of the cell.",
+            "corner of the cell. A port with several pins has a row for each.",
             width=92, break_long_words=False, break_on_hyphens=False,
         ),
         "",
@@ -193,8 +195,8 @@ def layout_text(cell, gds, size, ports, labels, extracted):
         "|---|---|---|---|",
     ]
     for port in ports:
-        layer, x, y = found[port]
-        lines.append(f"| {port} | {layer} | {x:g} | {y:g} |")
+        for layer, x, y in sorted(found[port], key=lambda place: (place[2], place[1])):
+            lines.append(f"| {port} | {layer} | {x:g} | {y:g} |")
     return "\n".join(lines)
 
 

@@ -8,7 +8,8 @@ Rows 12 to 14 are cases from a second reading of the plan, entered here because 
 Rows 15 to 21 are cases found in the landed amplifier, by simulation or by reading its
 netlists, each run with the shortest bench that shows it before it was fixed. Row 22 is a
 case from the reading of the plan for the drawn core and the model, entered when the model
-landed.
+landed. Rows 23 to 33 are cases from a layout review of the drawn core and the reading of the
+plan for the placeable macro, each with the repair that the macro brought.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +185,95 @@ landed.
      - Row model_agreement at every corner, 0.069 dB at most (slow_cold), in ``signoff run
        signoff/varline.toml`` with the core extracted; tests/test_model.py recovers known
        parameters of the Verilog-A cell through the same reduction.
+   * - 23
+     - The core's only gnd label sat at its right end, so the on cells' 18 mA ran up to 600 um
+       along the 8 um Metal4 and Metal5 rail. A copy of the schematic core with that rail in
+       its ground lifted the mirror's ground 41 mV and spread the forward cells' currents from
+       0.55 to 0.72 mA an emitter; S21 at 10 GHz fell from 16.0 to 14.7 dB and flatness grew
+       to 3.3 dB. The sign-off extracts capacitance only, so no row saw it.
+     - serious
+     - Each cell's ballast bus is stacked up to a TopMetal2 strap that meets a TopMetal2 stripe
+       at its pair boundary; the five stripes are gnd pins on both edges of the core. The
+       reference's ballast takes its ground from the first stripe through its own stack and
+       strap. The base rails are doubled on Metal5.
+     - ``make layout`` writes the network from the drawn rectangles and prints its drops, all
+       under 1 mV (doc/ground.rst). The ground bench runs the core on that network at every
+       corner: rows ground_current_spread, ground_current_shift, ground_gain_shift and
+       ground_flatness_shift.
+   * - 24
+     - The core's ports were labels only, with no pin shapes, the rail ports 1 um boxes inside
+       the last cell, no boundary and an L-shaped outline.
+     - minor
+     - Every port of the core and of the macro is a pin shape on its metal at an edge with its
+       label; both have a prBoundary and a rectangular outline, and the macro a LEF.
+     - LVS of varline_core and varline_macro, and signoff's lef check of the macro.
+   * - 25
+     - Nothing was marked no-fill, so the chip's fill would land on the line pads and the HBT
+       rows and load the line nodes; blanket NoFillerStack cells would break the chip's density.
+     - serious
+     - No-fill layer by layer: every filled layer over the coil sites and the line pads, the
+       metals over the HBT rows, and the metals next to the plates over every MIM.
+     - ``make density`` (the kit's density deck on the macro in an 800 um frame that the kit's
+       filler fills) and ``make antenna``, both in CI.
+   * - 26
+     - Ccb returned to ground through Via4 on the left part of its plate only, then through
+       25 um of 1.6 um Metal3.
+     - minor
+     - Via4 arrays join the rail's Metal4 to its Metal5, Ccb's bottom plate included, along
+       the whole cell.
+     - DRC and LVS of varline_core and varline_macro.
+   * - 27
+     - Only the core was drawn, a third of the on-chip area, so a chip team could not place
+       the amplifier.
+     - serious
+     - varline_macro holds the core, the cascode bias, the control block, the line ends and
+       the decoupling with their wiring, and a site for each coil, sized from a stated
+       formula for the kit's octagonal spiral. The top level is the macro and its coils.
+     - ``signoff run signoff/varline_macro.toml`` (DRC, LVS, lef, row macro_tap, layout fault
+       macro_tap_unrouted) and every row of ``signoff run signoff/varline.toml`` on the
+       extracted macro.
+   * - 28
+     - The noise groups matched device names, but the extracted netlist numbers its devices,
+       so the cell groups found only each cell's labelled first emitter (share_cells_f 0.042
+       at slow_hot against 0.43 for the whole core).
+     - minor
+     - rfreduce noise reads the run's flat netlist and puts a device in a group when one of
+       its nets carries the group's name, or when it links through an unnamed two-device net
+       to a member.
+     - tests/test_noise.py on a flat cell with numbered devices; the noise bench's shares.
+   * - 29
+     - The 17 npn13G2v of the mode bias were in no collector-emitter row, the ramps probed the
+       cell HBTs only, and the datasheet claimed 1.5 V for every bias HBT. The beta helper,
+       its collector on vcc, reached 2.25 V at fast_hot against its 2.2 V vce_max.
+     - serious
+     - Every HBT of the macro is probed in DC, across the edges and through the ramps. The
+       helper has 2 kohm in its collector.
+     - Rows bias_vce, bias_v_vce, ramp_bias_vce and ramp_bias_v_vce at 2.7 V.
+   * - 30
+     - The macro's MIM area, 181,876 um2, was over the kit's recommended 174,800 um2 for a
+       whole chip.
+     - minor
+     - The damped supply decoupling is a bank of thick-oxide nMOS gate capacitors.
+     - signoff's DRC of varline_macro (rule MIM.gR).
+   * - 31
+     - Gates alone on long tracks and on the delay capacitors' top plates broke the antenna
+       rules (24 violations), and the kit's n+ antenna diode stalled the transients.
+     - minor
+     - A p+ dpantenna in the pMOS well on dir, mode and both delay nodes.
+     - ``make antenna``; the supply, vce and start-up transients.
+   * - 32
+     - The model bench listed the core, cascode bias and control as cells, and the loop bench
+       the bias blocks; with the macro as the only drawn leaf both would run on a schematic
+       periphery or be refused.
+     - serious
+     - The model bench lists varline_macro and coil, instantiates the macro at its decks' top
+       level with its flat names and loads the model's line ends with the macro's extracted
+       wiring; the loop bench breaks its own schematic copies of the mode bias, core and
+       macro with the coils alone as cells.
+     - Rows model_agreement, op1db_stretch, helper_phase_margin and ptat_loop_gain.
+   * - 33
+     - ``make sim``, as the README gives it, failed on a fresh clone, because it built neither
+       the layout nor the model.
+     - minor
+     - make sim depends on layout and model.
+     - ``make sim BENCH=sp_full CORNER=tt`` and ``make sim BENCH=model`` on a fresh clone.

@@ -134,6 +134,11 @@ def test_layout_table(progress):
     assert text.startswith("core measures 100.5 by 82.9 um.")
     assert text.splitlines()[-2:] == ["| a1 | TopMetal1 | 40 | 1.5 |", "| b1 | TopMetal1 | 40 | 60.5 |"]
 
+    progress("a port with two pins, listed bottom to top")
+    doubled = labels + [("a1", "TopMetal2", 90, 0.5)]
+    text = datasheet.layout_text("core", "core.gds", (100.5, 82.9), ["a1", "b1"], doubled, "flat.gds")
+    assert text.splitlines()[-3:-1] == ["| a1 | TopMetal2 | 90 | 0.5 |", "| a1 | TopMetal1 | 40 | 1.5 |"]
+
     progress("a port without a label")
     with pytest.raises(datasheet.ResultsError, match="no label for port tap of core"):
         datasheet.layout_text("core", "core.gds", (100.5, 82.9), ["a1", "tap"], labels, "flat.gds")

@@ -44,19 +44,31 @@ waveforms of the vce bench at fast_hot and 2.7 V, schematic). The set being turn
 middle nodes clamped to the tap at the edge, and its Q1 bias and cascode base leave
 together at the first delay. Allow 100 ns after a dir edge before you rely on the gain.
 
-## Drawn core
+## Drawn macro
 
-The eight gain cells and the mode bias are drawn in one cell, varline_core, 1012.5 by
-82.9 um (layout/varline_core.py and layout/mode_bias.py, built by `make layout`). The mode
-bias sits at the left end. Pair k is the forward cell followed by the reverse cell turned
-through 180 degrees, with line A's pins a1 to a4 on the lower edge and line B's pins b1 to
-b4 on the upper edge between them, and the rails in a band through the middle of the
-cells. It passes the kit's DRC with no error and matches its schematic in LVS (297
-devices, 22 ports), in `signoff run signoff/varline_core.toml`. Lines, chokes,
-terminations, port capacitors, cascode bias, control and supply decoupling stay off the
-core as schematics.
+Everything of the amplifier that is on chip except the twelve coils is drawn as one hard
+macro, varline_macro (layout/varline_macro.py and one script a block, built by `make layout`).
+It holds the core, the cascode bias, the control block, the port couplings, the terminations
+and the supply decoupling, and a site for each coil: a clear, no-fill box that a spiral of its
+value fills, with its two terminals as TopMetal2 pins, where the lumped coil model attaches
+in every bench. The top level, spice/varline.spice, is the macro and its coils.
 
-![varline_core layout](doc/layout.png)
+The core, varline_core, lies across the middle with the mode bias at its left end. Each cell
+returns its ground on TopMetal2 to a ground stripe at its pair boundary, and the reference
+takes its ground from the first stripe. `make layout` writes that ground and bias-rail network
+as a resistor netlist and prints its drops, all under 1 mV (doc/ground.rst), and the ground
+bench runs the core on it at every corner. Every port is a pin shape at an edge, the outline is
+a rectangle with a boundary, the macro has a LEF, and fill is kept off the coil sites, the line
+pads, the HBT rows' metals and the metals next to every MIM plate. The datasheet describes the
+placement: the ground plane on every gnd pin, the coil sites and the MIM area.
+
+`signoff run signoff/varline_macro.toml` holds the macro to DRC, LVS and its LEF, and
+`signoff run signoff/varline_core.toml` the core alone. signoff's DRC leaves out the kit's
+antenna and density rules, so `make antenna` and `make density` run them (the density deck on
+the macro in a filled 800 um frame) and CI fails on any violation; both stand on the pending
+list with the reason.
+
+![varline_macro layout](doc/layout.png)
 
 ## Results
 
@@ -145,12 +157,14 @@ Two commands do all the set-up and work, from the project root:
 
 ```
 make signoff   # the whole sign-off: signoff run on every configuration in signoff/
-make test      # the tests of the reduction package
+make test      # the tests of the reduction package and the checks' report reading
+make antenna   # the kit's antenna deck on the macro
+make density   # the kit's density deck on the macro in a filled 800 um frame
 ```
 
 `make sim BENCH=sp_full CORNER=tt` runs one bench at one corner while you design.
-`make layout` draws the core into build/layout/varline_core.gds (make signoff does it
-first), `make crossings` runs the crossings outside CI, and `make results` rewrites the
+`make layout` draws the core and the macro into build/layout with the macro's LEF and the
+core's ground network (make signoff does it first), `make crossings` runs the crossings outside CI, and `make results` rewrites the
 results tables below from the last whole run. `make datasheet` rewrites the tables of
 doc/datasheet.md from the same run and the drawn core. `make model` compiles the Verilog-A
 cell with OpenVAF (make signoff does it first), `make compression` and `make two-tone` run
@@ -168,11 +182,12 @@ build/venv.
 
 | folder | content |
 |---|---|
-| spice/ | one block a file: coil, gain_cell, mode_bias, cascode_bias, control, lines, varline_core, periphery, varline |
-| layout/ | KLayout scripts of the drawn core and its mode bias |
+| spice/ | one block a file: coil, gain_cell, mode_bias, cascode_bias, control, line_ends, decoupling, lines, varline_core, varline_macro, varline |
+| layout/ | KLayout scripts of the macro and of each drawn block, on the shared modules kit.py (kit, boxes, vias, pins, resistance) and devices.py (device cells, rows, channels) |
 | model/ | the Verilog-A gain cell and the script of the model's compression and two-tone sweeps |
-| benches/ | ngspice testbenches, one per bench of the sign-off, and the loop-gain and model command benches (the model's decks in benches/model/) |
+| benches/ | ngspice testbenches, one per bench of the sign-off, and the loop-gain, ground and model command benches (the model's decks in benches/model/) |
+| checks/ | the antenna and density checks of the drawn macro |
 | rfreduce/ | reduces the benches' output files to S-parameters, mu, noise figure and worst cases |
 | signoff/ | sign-off configurations, the locked limits and the pending list; crossings/ holds the crossing corners |
-| tests/ | pytest tests of rfreduce, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet and its curves, the model's linearity tables, design review table, design failures, the crossings table and the scripts that generate tables and plots |
+| tests/ | pytest tests of rfreduce, the checks and the doc generators, their inputs in tests/cases, planted faults in tests/faults |
+| doc/ | datasheet and its curves, the ground network's drops, the model's linearity tables, design review table, design failures, the crossings table and the scripts that generate tables and plots |

@@ -35,21 +35,29 @@ and two logic levels.
                  +------- cdf, cdr ---> cascode bias ---------------> cbf, cbr (Q2 bases), tap
 ```
 
-The eight gain cells, their off-state switches and the mode bias form the drawn core,
-varline_core. The lines, chokes, terminations, port capacitors, cascode bias, control block
-and the damped supply decoupling are schematics (see Layout).
+Everything above except the twelve coils is drawn as one block, varline_macro: the core
+(the eight gain cells, their off-state switches and the mode bias), the cascode bias, the
+control block, the port couplings Cp, the terminations Ct and RT, and the supply decoupling.
+The ten line sections and the two chokes stay lumped models, each attached at a coil site of
+the macro, where your chip places a spiral inductor of that value (see Placing the macro).
 
 ## Pins
 
 | pin | type | function |
 |---|---|---|
-| rf1 | RF, 50 ohm | port 1, input when dir is low and output when dir is high. AC-coupled on chip |
-| rf2 | RF, 50 ohm | port 2, output when dir is low and input when dir is high. AC-coupled on chip |
-| vcc | supply | 2.3 to 2.7 V |
-| gnd | ground | |
-| iref | current input | 100 uA sunk by the macro, the reference of every cell current |
-| dir | logic input | low: rf1 to rf2 (forward cells on), high: rf2 to rf1 (reverse cells on) |
-| mode | logic input | low: full bias, high: low-power bias |
+| rf1 | RF, 50 ohm | port 1, input when dir is low and output when dir is high. AC-coupled on chip. TopMetal2 on the left edge |
+| rf2 | RF, 50 ohm | port 2, output when dir is low and input when dir is high. AC-coupled on chip. TopMetal2 on the right edge |
+| vcc | supply | 2.3 to 2.7 V. TopMetal2 on the left edge, and the supply terminal of each choke site |
+| gnd | ground | TopMetal2: the ground bus end on the left edge and every ground stripe's end on the top edge |
+| iref | current input | 100 uA sunk by the macro, the reference of every cell current. Metal4 on the left edge |
+| dir | logic input | low: rf1 to rf2 (forward cells on), high: rf2 to rf1 (reverse cells on). Metal4 on the left edge |
+| mode | logic input | low: full bias, high: low-power bias. Metal4 on the left edge |
+| pa, a1 to a4, ta | coil terminals | line A: the terminals of the coil sites under the core, TopMetal2 |
+| tb, b1 to b4, pb | coil terminals | line B: the terminals of the coil sites over the core, TopMetal2 |
+
+Each coil site has two terminals, one on each node that its coil joins, so a node between
+two sections (a1, say) is a pin at both sites. The nodes ta and tb are also the chokes' line
+terminals, and vcc their supply terminals.
 
 ## Operating conditions
 
@@ -63,8 +71,12 @@ and the damped supply decoupling are schematics (see Layout).
 | dir and mode levels | 0 V for low and vcc for high, static CMOS levels |
 | RF source and load | 50 ohm |
 
-vcc must never exceed 2.7 V, not even during a ramp, because the rows that hold every cell
-and bias HBT at or below 1.5 V of collector-emitter voltage are checked at 2.7 V. The macro
+vcc must never exceed 2.7 V, not even during a ramp, because the rows that hold every HBT
+of the macro to its rating are checked at 2.7 V, in every state, across every dir and mode
+edge and through the supply ramps. Every npn13G2, in the cells and in the bias, is held at
+or below 1.5 V of collector-emitter voltage (rows vce_limit, toggle_vce, ramp_vce, bias_vce
+and ramp_bias_vce). The mode bias's npn13G2v, whose model card gives a vce_max of 2.2 V, are
+held at or below 2.2 V (rows bias_v_vce and ramp_bias_v_vce). The macro
 contains its own supply decoupling, damped against 1 nH of bond wire. A supply feed with much
 more inductance has not been simulated.
 
@@ -253,13 +265,15 @@ capacitance on each side.
 | gout, cout | output conductance and capacitance, S and F |
 
 The model amplifier is spice/lines.spice with its coils, exactly as in the transistor
-amplifier, and four cells of the direction in use, each with the parameters of its own
-position. Its supply node is held at AC ground, because the cells carry no bias.
+amplifier, the port couplings and terminations of spice/line_ends.spice with the wiring
+capacitance that the extraction of the same run puts on their nets, and four cells of the
+direction in use, each with the parameters of its own position. Its supply node is held at
+AC ground, because the cells carry no bias.
 
 The parameters come from the model bench (benches/model.py), which `signoff run` runs at
 every corner on the same netlist as the transistor figures. It first simulates the whole
 amplifier to get S21 at 10 GHz and the DC voltage of each line node. It then instantiates
-the extracted core with its cascode bias and control, feeds each line node at that voltage
+the extracted macro, feeds each line node at that voltage
 and terminates it in 25 ohm, as the line does, and takes the two-port admittance of each
 cell position at 10 GHz from an 8-port S-parameter run. A cell's input and output
 admittance therefore include the wiring and the off cell of the other direction at its
@@ -296,23 +310,57 @@ ratings.
 The model covers full mode only, with the cell parameters of each corner. Low-power mode,
 the bias transients of dir and mode edges, start-up and noise are not modelled.
 
+## Placing the macro
+
+varline_macro is a rectangular hard macro with a prBoundary outline. Its LEF,
+build/layout/varline_macro.lef, written by `make layout`, gives its size, every pin and
+obstructions over every block and every other drawn metal; the coil sites are left open on
+TopMetal1 and TopMetal2 for your inductors.
+
+Tie your chip's ground plane to every gnd pin: the ground bus end on the left edge and the
+end of each ground stripe on the top edge. The stripes cross the core at its pair boundaries
+on TopMetal2, clear of every line node, and run down to the ground bus over the bias row. The
+ground figures of doc/ground.rst assume that plane: with the stripes' ends held at 0 V the
+reference's ground and every on cell's ballast bus lie within 0.46 mV of each other, and the
+base rails drop under 1 mV to the far cell.
+
+Each coil site is a clear box, marked no-fill on every layer, that an octagonal spiral of its
+value fills. Place a spiral inductor of the kit at each site, its two terminals on the site's
+two TopMetal2 pins. The sites were sized from the current-sheet expression of "Simple Accurate
+Expressions for Planar Spiral Inductances" (Mohan, Hershenson, Boyd and Lee, 1999) for an
+octagon, as layout/varline_macro.py computes and prints them in `make layout`:
+
+| coils | inductance | turn width | spacing | turns | inner diameter | outer diameter | site |
+|---|---|---|---|---|---|---|---|
+| the ten line sections | 400 pH | 5 um | 2.1 um | 2 | 48.7 um | 72.9 um | 92.9 um square |
+| the two chokes | 6 nH | 4 um | 2.1 um | 7 | 61.7 um | 142.9 um | 162.9 um square |
+
+The simulations model each coil as a lumped inductor with a Q of 15 at 10 GHz, attached at
+these pins with the extracted wiring to them. Your inductor's own capacitance and loss and its
+coupling to its neighbours are not in any figure here.
+
+The fill that your chip adds is kept off the coil sites and the line pads on every layer, off
+the metals of the HBT rows, and off the plates of every MIM and the metals next to them. The
+rest of the macro may be filled. `make density` runs the kit's density deck on the macro in an
+800 um frame filled by the kit's filler, and `make antenna` runs the kit's antenna deck on the
+macro; both report no violation in the run of the performance tables. The macro holds
+117,928 um2 of MIM, two thirds of the 174,800 um2 that the kit recommends for a whole chip
+(rule MIM.gR), so budget the rest of your chip's MIM against it.
+
 ## Layout
 
-Only the core of the macro is drawn so far. varline_core holds the eight gain cells, their
-off-state switches and the mode bias. The lines, chokes, terminations, port capacitors,
-cascode bias, control block and supply decoupling are still schematics, so the outline of
-the whole macro is not fixed, and this section describes the core alone.
-
-The mode bias sits at the left end of the core and the four pairs of gain cells to its
-right, each pair a forward cell followed by a reverse cell turned through 180 degrees. Line
-A's taps a1 to a4 are TopMetal1 bars on the lower edge, and line B's taps b1 to b4 are
-TopMetal1 bars on the upper edge of the cell row, each across the two pads of its pair. The
-control and reference ports (iref, modex, modeb, enf, enfb, enr and enrb) come up on Metal3
-to the upper edge above the mode bias. The rails (vcc, gnd, tap, cbf, cbr, clf and clr) are
-Metal4 tracks along a band through the middle of the cells and are labelled at the right
-end. `signoff run signoff/varline_core.toml` holds the core to zero DRC errors and an LVS
-match, and the extraction in the run of the performance table matched its schematic
-(build/signoff/varline/cells/varline_core/netgen.out).
+The core lies across the middle of the macro, with the mode bias at its left end and the four
+pairs of gain cells to its right, each pair a forward cell and a reverse cell turned through
+180 degrees. Line A's coil sites sit under the core and line B's over it, each right or left
+of a ground stripe, with the line nodes run on TopMetal1 in a channel between the core and
+the sites. Port 1's coupling is under the mode bias and port 2's beyond the core's right end
+over it, each beside its line's first site; the terminations sit beyond the last sites, with
+choke B at the upper left and choke A at the lower right. The control block, the cascode bias
+and the supply decoupling form a row along the bottom, under a TopMetal1 supply bus and the
+TopMetal2 ground bus, and their bias nets run up a column left of the core to its ports.
+`signoff run signoff/varline_macro.toml` holds the macro to zero DRC errors, an LVS match and a
+LEF that agrees with the layout; signoff's DRC leaves out the antenna rules and the density
+rules, which the two make targets above run.
 
 <!-- layout begin -->
 varline_core measures 1012.45 by 82.9 um. The size and the port labels below were read by
@@ -346,6 +394,8 @@ Each position is that of the port's label, from the lower-left corner of the cel
 | gnd | Metal4 | 1009.95 | 31 |
 <!-- layout end -->
 
-![varline_core layout](layout.png)
+![varline_macro layout](layout.png)
 
-Drawn layout of varline_core, the GDS that `signoff run` extracts, rendered by `python3 layout/varline_core.py build/layout/varline_core.gds --png doc/layout.png` (`make layout` writes the GDS alone).
+Drawn layout of varline_macro, the GDS that `signoff run` extracts, rendered by
+`python3 layout/varline_macro.py build/layout/varline_macro.gds --png doc/layout.png`
+(`make layout` writes the GDS and the LEF alone). The dotted squares are the coil sites.
