@@ -97,7 +97,7 @@ STRIPE_HALF = 6.0           # TopMetal2 ground stripe at each pair boundary, a p
 PIN_DEPTH = 2.0             # pin shapes reach this far in from the edge
 REFERENCE_GROUND = (1.0, 8.0)  # TopMetal2 strap under the mode bias, the reference's ground to the first stripe
 REFERENCE_STACK = 10.0      # width of the stack from the reference's tap up to that strap
-RENDER_WIDTH = 2400         # pixels across doc/layout.png
+RENDER_WIDTH = 2400         # pixels across a --png rendering
 
 # mode bias pins and the core nets they meet, as xbias in spice/varline_core.spice
 BIAS_NETS = {"iref": "iref", "mode": "modex", "modeb": "modeb", "enf": "enf", "enfb": "enfb",

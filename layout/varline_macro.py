@@ -48,7 +48,7 @@ FINGER = 24.0               # TopMetal2 stubs in fingers, under the 30 um that n
 FINGER_GAP = 3.0
 EDGE_PIN = 2.0              # pin shapes reach this far in from the macro's edge
 SIGNAL_PIN = 2.0            # Metal4 width of the iref, dir and mode pins
-RENDER_WIDTH = 2400         # pixels across doc/layout.png
+RENDER_WIDTH = 1600         # pixels across doc/layout.png
 
 # bias nets: to the core's ports, to the macro's left edge, and between the row's blocks
 CORE_NETS = ["vcc", "tap", "cbf", "cbr", "clf", "clr", "iref", "modex", "modeb", "enf", "enfb", "enr", "enrb"]
