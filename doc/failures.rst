@@ -250,3 +250,19 @@ its port couplings and terminations from the schematic alone. Fix: the model ben
 the wiring capacitance of rf1, rf2, pa, pb, ta and tb from the extracted macro of the same
 run and adds it to the model amplifier's line ends. Run: ``signoff sim signoff/varline.toml
 model --corner tt``.
+
+Stretch noise figure missed in reverse on the macro
+---------------------------------------------------
+
+With the macro drawn and every section at 400 pH, the whole ``signoff run
+signoff/varline.toml`` gave a noise figure of 4.44 dB forward and 4.66 dB reverse at slow_hot,
+so the reverse stretch row (4.5 dB) was missed, where the extracted core alone had met it
+with 4.46 dB. Cause: line B's termination node tb carried 54 fF of wiring to choke B in the
+far corner, against 20 fF on ta, and the input line's termination sets much of the noise.
+Attempt 1: choke B was moved over the mode bias beside line B's termination, which took tb
+to 21 fF and rf1's feed from 45 to 36 fF: 4.48 and 4.50 dB (``signoff sim signoff/varline.toml
+noise``, four corners). Attempt 2: the two sections into the terminations went to 450 pH,
+which lowers the termination's share at 10 GHz in both directions (a scratch sweep of 450 and
+500 pH on the noise decks of the run at slow_hot): 4.43 and 4.45 dB, with the worst match at
+-8.7 dB (S11 reverse, fast_hot) and flatness 1.32 dB. The same run as attempt 1 after the
+change.

@@ -21,8 +21,8 @@ LINES = ROOT / "spice" / "lines.spice"
 SCHEMATIC = ROOT / "spice" / "varline_macro.spice"
 
 # octagonal spirals on TopMetal2 for the coil sites: henry -> (turn width, turn space, turns), um
-# Two turns keep the 400 pH sites inside a pair's pitch; the 6 nH chokes need seven.
-SPIRALS = {400e-12: (5.0, 2.1, 2), 6e-9: (4.0, 2.1, 7)}
+# Two turns keep the 400 and 450 pH sites inside a pair's pitch; the 6 nH chokes need seven.
+SPIRALS = {400e-12: (5.0, 2.1, 2), 450e-12: (5.0, 2.1, 2), 6e-9: (4.0, 2.1, 7)}
 MOHAN_OCTAGON = (1.07, 2.29, 0.00, 0.19)    # c1 to c4 of the current-sheet expression for an octagon
 MU0 = 4e-7 * math.pi
 SITE_CLEARANCE = 10.0       # around the spiral, clear of all other metal
@@ -32,8 +32,8 @@ TERMINAL_REACH = 12.0       # a site terminal past the site's edge, across its l
 
 # floorplan (um), from the bottom: bias row, bias channel, line A sites, line channel, core,
 # line channel, line B sites
-LEFT_COLUMN = 240.0         # choke B, the supply riser to it and the bias routing, left of the core
-RISER = (188.0, 203.0)      # TopMetal1 supply riser from the bus to choke B, clear of its site
+LEFT_COLUMN = 60.0          # the supply riser to choke B and the bias routing, left of the core
+RISER = (5.0, 20.0)         # TopMetal1 supply riser from the bus up to choke B's channel
 ROUTING_PITCH = 3.0         # Metal4 tracks of the bias nets, the edge pins' 2 um tracks among them
 COLUMN_PITCH = 2.0          # Metal3 columns of the bias nets left of the core
 ROUTING_WIDTH = 1.0
@@ -182,7 +182,9 @@ class Macro:
         self.core_x = LEFT_COLUMN
         self.core_y = self.sites_a + self.site_height + LINE_CHANNEL
         self.core_top = self.core_y + self.core.height
-        self.height = self.core_top + LINE_CHANNEL + self.site_height
+        self.row_b_top = self.core_top + LINE_CHANNEL + self.site_height
+        choke = max(size_spiral(henry)["outer"] for *_, henry in read_coils()) + 2 * SITE_CLEARANCE
+        self.height = self.core_top + LINE_CHANNEL + max(self.site_height, choke)
         self.shift = db.DVector(self.core_x, self.core_y)
         self.channels = {"a": (self.core_y - LINE_CHANNEL, self.core_y),
                          "b": (self.core_top, self.core_top + LINE_CHANNEL)}
@@ -216,16 +218,18 @@ class Macro:
                               self.core_top + LINE_CHANNEL, "down"))
         return sites, coils
 
-    def place_chokes(self, coils, right):
-        """Choke B at the left, facing right, and choke A beyond line A's termination, facing left,
-        each with its line terminal level with its line's bar and its supply terminal under it."""
-        chokes = []
-        for name, line, left, facing in (("xchokeb", "b", 0.0, "right"), ("xchokea", "a", right, "left")):
-            supply, node, henry = coils[name]
-            side = size_spiral(henry)["outer"] + 2 * SITE_CLEARANCE
-            top = self.bar_span(line)[1] + SITE_CLEARANCE
-            chokes.append(Site(name, (node, supply), henry, left, top - side, facing))
-        return chokes
+    def place_chokes(self, coils, right, left):
+        """Choke A beyond line A's termination, facing left, its line terminal level with line A's bar
+        and its supply terminal under it; choke B over the mode bias, left of line B's termination,
+        facing down into line B's channel, its line terminal nearer the termination."""
+        supply, node, henry = coils["xchokea"]
+        side = size_spiral(henry)["outer"] + 2 * SITE_CLEARANCE
+        top = self.bar_span("a")[1] + SITE_CLEARANCE
+        choke_a = Site("xchokea", (node, supply), henry, right, top - side, "left")
+        supply, node, henry = coils["xchokeb"]
+        side = size_spiral(henry)["outer"] + 2 * SITE_CLEARANCE
+        choke_b = Site("xchokeb", (supply, node), henry, left - side, self.core_top + LINE_CHANNEL, "down")
+        return choke_b, choke_a
 
     # drawing
 
@@ -233,9 +237,9 @@ class Macro:
         canvas = self.canvas
         canvas.place(self.core.canvas.cell, self.core_x, self.core_y)
         sites, coils = self.place_sites()
-        right = self.place_line_ends(sites)
-        choke_b, choke_a = self.place_chokes(coils, right + BLOCK_GAP)
-        if choke_b.box.right + BUS_GAP > RISER[0]:
+        right, left = self.place_line_ends(sites)
+        choke_b, choke_a = self.place_chokes(coils, right + BLOCK_GAP, left - BLOCK_GAP)
+        if choke_b.box.left < RISER[1] + BUS_GAP:
             raise ValueError("choke B's site runs into the supply riser")
         self.sites = sites + [choke_b, choke_a]
         self.width = snap(choke_a.box.right)
@@ -259,7 +263,7 @@ class Macro:
     def place_line_ends(self, sites):
         """Port 1's coupling left of the first stripe under the core, port 2's turned over right of
         the last stripe over it, and each termination beside its line's outer site. Returns the right
-        end of line A's termination."""
+        end of line A's termination and the left end of line B's."""
         stripes = self.stripes()
         coupling, coupling_pins = self.coupling
         termination, termination_pins = self.termination
@@ -269,11 +273,11 @@ class Macro:
         places = [
             (coupling, coupling_pins, stripes[0] - STRIPE_HALF - SITE_GAP - width, self.sites_a, False,
              {"rf": "rf1", "p": "pa"}),
-            (coupling, coupling_pins, stripes[-1] + STRIPE_HALF + SITE_GAP + width, self.height, True,
+            (coupling, coupling_pins, stripes[-1] + STRIPE_HALF + SITE_GAP + width, self.row_b_top, True,
              {"rf": "rf2", "p": "pb"}),
             (termination, termination_pins, line_a_end.box.right + BLOCK_GAP, self.sites_a, False,
              {"t": "ta", "gnd": "gnd"}),
-            (termination, termination_pins, line_b_start.box.left - BLOCK_GAP, self.height, True,
+            (termination, termination_pins, line_b_start.box.left - BLOCK_GAP, self.row_b_top, True,
              {"t": "tb", "gnd": "gnd"}),
         ]
         self.ends = {}
@@ -285,7 +289,8 @@ class Macro:
                     self.ends.setdefault(names[port], []).append(box.transformed(trans))
         for node in ("pa", "pb", "ta", "tb"):
             self.pieces[node] += [("block", box) for box in self.ends[node]]
-        return line_a_end.box.right + BLOCK_GAP + termination.dbbox().width()
+        size = termination.dbbox().width()
+        return line_a_end.box.right + BLOCK_GAP + size, line_b_start.box.left - BLOCK_GAP - size
 
     def draw_line_channels(self):
         """A TopMetal1 bar for each line node across its channel. Site terminals reach across it
@@ -348,12 +353,13 @@ class Macro:
         # choke A's supply terminal along to the bus end, choke B's down a riser to the bus
         supply = choke_a.terminals()["vcc"]
         canvas.box("TopMetal2", end - TERMINAL_REACH, supply.bottom, supply.left, supply.top, "vcc")
-        landing = db.DBox(end - TERMINAL_REACH, supply.bottom, end, supply.top)
+        landing = canvas.box("TopMetal2", end - TERMINAL_REACH, vcc.bottom, end, supply.top, "vcc")
         canvas.fill_vias("TopMetal1", landing & vcc)
         supply = choke_b.terminals()["vcc"]
-        riser = canvas.box("TopMetal1", RISER[0], vcc.bottom, RISER[1], supply.top, "vcc")
-        canvas.box("TopMetal2", supply.left, supply.bottom, RISER[1], supply.top, "vcc")
-        canvas.fill_vias("TopMetal1", db.DBox(RISER[0], supply.bottom, RISER[1], supply.top) & riser)
+        low, high = self.bar_span("b")
+        canvas.box("TopMetal1", RISER[0], vcc.bottom, RISER[1], high, "vcc")
+        run = canvas.box("TopMetal1", RISER[0], low, supply.right, high, "vcc")
+        canvas.fill_vias("TopMetal1", supply & run)
 
         # line A's termination down to the ground bus
         for box in self.ends["gnd"]:
@@ -369,6 +375,7 @@ class Macro:
             self.pins["gnd"].append(("TopMetal2", db.DBox(left, self.height - EDGE_PIN, right, self.height)))
         for box in self.ends["gnd"]:
             if box.center().y > self.core_y:
+                self.canvas.box("TopMetal2", box.left, box.bottom, box.right, self.height, "gnd")
                 self.pins["gnd"].append(("TopMetal2", db.DBox(box.left, self.height - EDGE_PIN, box.right, self.height)))
 
     def draw_bias_routing(self):

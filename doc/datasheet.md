@@ -332,7 +332,8 @@ octagon, as layout/varline_macro.py computes and prints them in `make layout`:
 
 | coils | inductance | turn width | spacing | turns | inner diameter | outer diameter | site |
 |---|---|---|---|---|---|---|---|
-| the ten line sections | 400 pH | 5 um | 2.1 um | 2 | 48.7 um | 72.9 um | 92.9 um square |
+| the eight line sections from each port (xla0 to xla3, xlb1 to xlb4) | 400 pH | 5 um | 2.1 um | 2 | 48.7 um | 72.9 um | 92.9 um square |
+| the two sections into the terminations (xla4, xlb0) | 450 pH | 5 um | 2.1 um | 2 | 54.0 um | 78.2 um | 98.2 um square |
 | the two chokes | 6 nH | 4 um | 2.1 um | 7 | 61.7 um | 142.9 um | 162.9 um square |
 
 The simulations model each coil as a lumped inductor with a Q of 15 at 10 GHz, attached at
@@ -355,7 +356,8 @@ pairs of gain cells to its right, each pair a forward cell and a reverse cell tu
 of a ground stripe, with the line nodes run on TopMetal1 in a channel between the core and
 the sites. Port 1's coupling is under the mode bias and port 2's beyond the core's right end
 over it, each beside its line's first site; the terminations sit beyond the last sites, with
-choke B at the upper left and choke A at the lower right. The control block, the cascode bias
+choke B over the mode bias beside line B's termination and choke A at the lower right beside
+line A's. The control block, the cascode bias
 and the supply decoupling form a row along the bottom, under a TopMetal1 supply bus and the
 TopMetal2 ground bus, and their bias nets run up a column left of the core to its ports.
 `signoff run signoff/varline_macro.toml` holds the macro to zero DRC errors, an LVS match and a
