@@ -9,8 +9,8 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import (LINE_MARGIN, PTAP_HEIGHT, RISER_PITCH, Resistor, draw_mos_row, draw_npn_rows,  # noqa: E402
                      draw_ptap)
-from kit import (METAL_SPACE, VIA_PAD, VIA_PITCH, VIAS, Canvas, load_kit, new_layout, pcell, shapes_of,  # noqa: E402
-                 snap, um)
+from kit import (METAL_SPACE, VIA_PAD, VIA_PITCH, VIAS, Canvas, load_kit, pcell, shapes_of,  # noqa: E402
+                 snap, um, write_block)
 
 # device sizes from spice/cascode_bias.spice, as PCell parameters
 DIVIDER_TOP = {"w": "0.5u", "l": "20u"}               # xrtop
@@ -467,23 +467,5 @@ def draw_cascode_bias(layout):
     return canvas.cell, pins
 
 
-def main(path):
-    layout = new_layout()
-    print("drawing cascode_bias")
-    cell, pins = draw_cascode_bias(layout)
-    canvas = Canvas(layout, cell)
-    for port, shapes in pins.items():
-        for layer, box in shapes:
-            canvas.pin(layer, port, box)
-            print(f"  pin {port}: {layer} {box}")
-    print(f"labelled {len(pins)} ports")
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"wrote {path}: cascode_bias {box.width():.2f} x {box.height():.2f} um, "
-          f"lower-left corner at ({box.left:g}, {box.bottom:g})")
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: cascode_bias.py OUT.gds")
-    main(sys.argv[1])
+    write_block(draw_cascode_bias, sys.argv)

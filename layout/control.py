@@ -9,7 +9,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import (CAP_MARGIN, LANDING, LINE_WIDTH, PLATE_SPACE, RISER_PITCH, TOP_VIA, TOP_VIA_ENCLOSURE,  # noqa: E402
                      Resistor, draw_capacitor, draw_mos_row, draw_risers, draw_tracks, track_heights)
-from kit import VIA_PAD, Canvas, load_kit, new_layout, pcell, shapes_of, snap  # noqa: E402
+from kit import VIA_PAD, Canvas, load_kit, pcell, shapes_of, snap, write_block  # noqa: E402
 
 # device sizes from spice/control.spice, as PCell parameters
 UNIT_NMOS = {"w": "1u", "l": "0.45u"}      # xmn1..6, xmn11, xmn12, xmn19..21: buffer stages and parallel legs
@@ -278,23 +278,5 @@ def draw_control(layout):
     return canvas.cell, pins
 
 
-def main(path):
-    layout = new_layout()
-    print("drawing control")
-    cell, pins = draw_control(layout)
-    canvas = Canvas(layout, cell)
-    for port, shapes in pins.items():
-        for layer, box in shapes:
-            canvas.pin(layer, port, box)
-    print(f"labelled {len(pins)} ports: " + ", ".join(f"{port} on {shapes[0][0]}" for port, shapes in pins.items()))
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"wrote {path}: control {box.width():.2f} x {box.height():.2f} um, "
-          f"lower-left corner at ({box.left:g}, {box.bottom:g})")
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: control.py OUT.gds")
-    main(sys.argv[1])
+    write_block(draw_control, sys.argv)

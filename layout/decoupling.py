@@ -9,8 +9,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import GATE_OVERHANG, PTAP_HEIGHT, TAP_HEIGHT, Mos, draw_ptap  # noqa: E402
-from kit import (CONTACT, METAL_SPACE, SHEET_OHMS, VIA_OHMS, VIAS, Canvas, Network, load_kit, new_layout,  # noqa: E402
-                 pcell, shapes_of, snap, um)
+from kit import (CONTACT, METAL_SPACE, SHEET_OHMS, VIA_OHMS, VIAS, Canvas, Network, load_kit,  # noqa: E402
+                 pcell, shapes_of, snap, um, write_block)
 from line_ends import place_capacitor  # noqa: E402
 
 # device sizes from spice/decoupling.spice, as PCell parameters
@@ -535,26 +535,5 @@ def draw_decoupling(layout):
     return canvas.cell, pins
 
 
-def main(path):
-    layout = new_layout()
-    print("drawing decoupling")
-    cell, pins = draw_decoupling(layout)
-
-    # label the ports
-    canvas = Canvas(layout, cell)
-    for port, shapes in pins.items():
-        for layer, box in shapes:
-            canvas.pin(layer, port, box)
-    print(f"labelled {len(pins)} ports on TopMetal2")
-
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"wrote {path}: decoupling {box.width():.2f} x {box.height():.2f} um, "
-          f"lower-left corner at ({box.left:g}, {box.bottom:g})")
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: decoupling.py OUT.gds")
-    main(sys.argv[1])
+    write_block(draw_decoupling, sys.argv)

@@ -324,3 +324,26 @@ class Network:
             lines.append(f"r{number} {first} {second} {ohms:.6g}")
         lines += [f".ends {name}", ""]
         Path(path).write_text("\n".join(lines))
+
+
+# a block on its own
+
+def write_block(draw, argv):
+    """Draw one block alone, label its ports and write it: the main of a block script, which
+    draw(layout) draws as (cell, {port: [(layer, box)]})."""
+    if len(argv) != 2:
+        sys.exit(f"usage: {Path(argv[0]).name} OUT.gds")
+    path = Path(argv[1])
+    layout = new_layout()
+    print(f"drawing {draw.__name__.removeprefix('draw_')}")
+    cell, pins = draw(layout)
+    canvas = Canvas(layout, cell)
+    for port, shapes in pins.items():
+        for layer, box in shapes:
+            canvas.pin(layer, port, box)
+    print(f"labelled {len(pins)} ports: " + ", ".join(f"{port} on {shapes[0][0]}" for port, shapes in pins.items()))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    box = cell.dbbox()
+    print(f"wrote {path}: {cell.name} {box.width():.2f} x {box.height():.2f} um, "
+          f"lower-left corner at ({box.left:g}, {box.bottom:g})")

@@ -8,7 +8,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import TAP_HEIGHT, Resistor, draw_ptap  # noqa: E402
-from kit import METAL_SPACE, Canvas, load_kit, new_layout, pcell, shapes_of, snap, um  # noqa: E402
+from kit import METAL_SPACE, Canvas, load_kit, pcell, shapes_of, snap, um, write_block  # noqa: E402
 
 # device sizes from spice/line_ends.spice, as PCell parameters
 COUPLING_CAP = {"w": "57.7u", "l": "57.7u"}       # xcp1a, xcp1b, xcp2a, xcp2b: two in parallel, 8 ohm at 2 GHz
@@ -141,29 +141,5 @@ def draw_line_ends(layout):
     return canvas.cell, dict(pins)
 
 
-def main(path):
-    layout = new_layout()
-    print("drawing port_coupling, termination and line_ends")
-    cell, pins = draw_line_ends(layout)
-    for name in ("port_coupling", "termination"):
-        box = layout.cell(name).dbbox()
-        print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
-
-    # label the ports
-    canvas = Canvas(layout, cell)
-    for port, shapes in pins.items():
-        for layer, box in shapes:
-            canvas.pin(layer, port, box)
-    print(f"labelled {len(pins)} ports on TopMetal2")
-
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"wrote {path}: line_ends {box.width():.2f} x {box.height():.2f} um, "
-          f"lower-left corner at ({box.left:g}, {box.bottom:g})")
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: line_ends.py OUT.gds")
-    main(sys.argv[1])
+    write_block(draw_line_ends, sys.argv)

@@ -138,15 +138,14 @@ The project's own rows, from the same results:
 | startup_cell_state | <= 5 | 0 | 0 (tt) | met | 0 | 0 (tt) | met |
 <!-- results end -->
 
-The schematic columns carry no wiring in the drawn core, so the gap between the two sets of
-columns is what the layout costs. The loop bench breaks its own copy of the mode bias and
-runs on the schematic in both sets. The line sections were sized for the extracted line
-nodes (doc/failures.rst), which is why the stretch noise figure is met with the core
-extracted and missed at slow_hot on the schematic.
+The schematic columns carry no wiring of the drawn macro, so the gap between the two sets
+of columns is what the layout costs. The loop and ground benches make their own schematic
+copies of the bias blocks and the core and run on the schematic in both sets. The line
+sections were sized for the extracted line nodes and line ends (doc/failures.rst).
 
 Rows model_agreement and op1db_stretch come from the Verilog-A model, whose cell parameters
-the model bench takes at each corner from the core of the same run, so the `signoff run`
-columns hold a model fitted to the extracted core. `make compression` and `make two-tone`
+the model bench takes at each corner from the macro of the same run, so the `signoff run`
+columns hold a model fitted to the extracted macro. `make compression` and `make two-tone`
 sweep the model from 2 to 20 GHz, with one transistor check at 10 GHz (doc/linearity.md).
 signoff/pending lists every open item. The crossings of the supply, temperature and
 process ranges that CI does not run are in doc/crossings.rst, from `make crossings`.
