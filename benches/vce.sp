@@ -23,6 +23,11 @@ xlines pa pb a1 a2 a3 a4 b1 b2 b3 b4 ta tb vcc lines
 
 .control
 set num_threads=1
+
+* A current tolerance of 100 pA, rather than ngspice's 1 pA, carries the beta helper through
+* the dir edges of a circuit whose off set's cascode bases rise to the on level: with 1 pA
+* the transient stopped at "timestep too small" at fast_hot.
+option abstol=1e-10
 tran 10n 60u
 echo > vce.txt
 
