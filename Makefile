@@ -68,7 +68,8 @@ sim: setup layout model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/varline.toml $(BENCH) --corner $(CORNER)
 
 # README results tables from the last whole sign-off run
-# make results SCHEMATIC="build/signoff/varline.sim.*/spec/values.csv" adds schematic columns
+# make results SCHEMATIC=build/schematic/spec/values.csv adds schematic columns, from
+# signoff sim signoff/varline.toml BENCH ... --schematic --out build/schematic
 RUN_VALUES ?= build/signoff/varline/spec/values.csv
 SCHEMATIC ?=
 results:

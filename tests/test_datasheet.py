@@ -83,7 +83,10 @@ def test_tables_in_both_orders(tmp_path, progress, order):
     assert rows["slow_hot"] == ["ss", "2.3 V", "105 C", "wcs (HBT, resistors, capacitors)"]
     assert rows["fast_hot"] == ["ff", "2.7 V", "105 C", "hbt bcs, res wcs, cap wcs"]
     assert rows["tt"] == ["tt", "2.5 V", "27 C", "typical"]
-    assert f"({values})" in text and "simulated core from its extracted layout" in text
+    intro = " ".join(text.split())
+    assert f"({values})" in intro
+    assert "The run simulated the whole of core, every block drawn in it, from its extracted layout" in intro
+    assert "and the cells outside it (bias) from their schematics. The loop bench lists no drawn cell" in intro
     assert "Hand table" not in text and "Hand layout table" in text and text.endswith("Prose after the tables.\n")
     progress(f"gain_fwd {rows['gain_fwd'][2:5]}, model_agreement {rows['model_agreement'][2:4]}")
 
@@ -142,3 +145,12 @@ def test_layout_table(progress):
     progress("a port without a label")
     with pytest.raises(datasheet.ResultsError, match="no label for port tap of core"):
         datasheet.layout_text("core", "core.gds", (100.5, 82.9), ["a1", "tap"], labels, "flat.gds")
+
+
+def test_returns_bench_sources(progress):
+    progress("the returns bench lists the drawn macro, but its shift rows come from its own schematic copies")
+    benches = {"returns": {"name": "returns", "command": "python3 benches/returns.py", "cell": ["macro", "coil"]}}
+    shift = {"name": "returns_gain_shift", "figure": "returns.gain_shift_db"}
+    match = {"name": "returns_match", "figure": "returns.match_db"}
+    assert datasheet.source(shift, benches, ["macro"]) == ("schematic", "`signoff run` (bench returns)")
+    assert datasheet.source(match, benches, ["macro"]) == ("extracted layout", "`signoff run`")

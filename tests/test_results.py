@@ -60,6 +60,7 @@ def test_tables_in_both_orders(tmp_path, progress, order):
     assert rows["op1db_stretch"] == [">= 0 dBm", "", "", "stretch not measured"]
     assert rows["core_current"] == ["3 to 6.5 mA", "4.4 mA", "3.2 mA (fast_hot)", "met"]
     assert "Hand table" not in text and text.endswith("<!-- results end -->\n\nProse after the tables.\n")
+    assert "`signoff run` simulates schematics only, because no cell in" in " ".join(text.split())
     progress(f"gain_fwd {rows['gain_fwd']}")
 
 
@@ -74,6 +75,17 @@ def test_missed_row_and_schematic_columns(tmp_path, progress):
     assert table_rows(text)["gain_fwd"][1:] == ["13.09 dB", "9.5 dB (slow_hot)", "missed"] + [
         "13.09 dB", "11.35 dB (slow_hot)", "met"
     ]
+
+
+def test_unmeasured_schematic_row(tmp_path, progress):
+    progress("leave vce_limit out of the schematic values alone")
+    lines = [line for line in (RESULTS / "values.csv").read_text().splitlines() if not line.startswith("vce_limit,")]
+    schematic = write_values(tmp_path / "schematic.csv", lines)
+    result, text = generate(tmp_path, RESULTS / "values.csv", "--schematic", schematic)
+    assert result.returncode == 0, result.stderr
+    assert table_rows(text)["vce_limit"][-3:] == ["", "", "not measured"]
+    assert table_rows(text)["vce_limit"][3] == "met"
+    assert "marked not measured in their columns" in " ".join(text.split())
 
 
 FAILURES = {
