@@ -11,6 +11,7 @@ case from the reading of the plan for the drawn core and the model, entered when
 landed. Rows 23 to 33 are cases from a layout review of the drawn core and the reading of the
 plan for the placeable macro, each with the repair that the macro brought. Rows 34 to 41 are
 cases from a review of the drawn macro's RF returns and of the CI time, each with its repair.
+Row 42 is a case from a reading of the documents against the current design.
 
 .. list-table::
    :header-rows: 1
@@ -347,4 +348,9 @@ cases from a review of the drawn macro's RF returns and of the CI time, each wit
      - Each cell's bars are placed into the core's coordinates before they join the network.
      - The per-cell table of doc/ground.rst, whose far cells no longer couple by a fixed
        5.4 pH.
-
+   * - 42
+     - Tables and curves came from the revision before the macro; no supply rise time was
+       given; iref was called every cell current's reference.
+     - minor
+     - All regenerated; the 1 us rise and iref's share stated.
+     - Their make targets.

@@ -324,3 +324,41 @@ bus (TV2.b, 165 places). Fix: choke A's bypass has a strip up to the ground bus 
 left of the landing, choke B's bypass takes its ground along the top edge from a column over
 the supply riser, and port 1's lower ground is a strip of its own over the bus, joined to it
 by the bridges. Run: ``signoff run signoff/varline_macro.toml``, SIGNOFF PASS after the fix.
+
+Own-ground copies shadowed by the macro's schematic
+---------------------------------------------------
+
+With ``--schematic`` the returns bench's netlist holds the macro's schematic, gain_cell and
+mode_bias included, beside the bench's own copies of the same names whose ground is the node
+"ground". ngspice took the schematic's cells, grounded at 0, so the network under them carried
+nothing: the schematic run gave a gain shift of 0.016 dB against 0.215 dB in the extracted
+run at tt. Fix: the copies are named gain_cell_own and mode_bias_own; the schematic run then
+gives 0.215 dB as well. Runs: ``signoff sim signoff/varline.toml returns --corner tt`` with and
+without ``--schematic``. The extracted runs, whose netlist holds no gain_cell, were not
+affected.
+
+vce bench stalls on the schematic at slow_cold (open)
+-----------------------------------------------------
+
+On the macro's schematic at slow_cold and 2.7 V the vce bench stops at "Timestep too small" at
+10.02 us, just after the first dir edge, in the beta helper xqh. The extracted macro runs
+through at every corner in CI, and the same schematic run stops the same way with the
+bench's former 10 ns step and on the layout before the ground landings, so neither the step
+limit nor this macro's changes brought it. It has not been mended; the README's schematic
+columns show the rows of the vce bench as not measured. Runs: ``signoff sim
+signoff/varline.toml vce --corner slow_cold --at vdd=2.7 --schematic`` on the current deck, on
+the deck with ``tran 10n 60u``, and on the commit before the landings.
+
+Start-up bench stalls on the 1 ms ramp at the typical cold crossing (open)
+-------------------------------------------------------------------------
+
+In ``make crossings`` the start-up bench stops at "Timestep too small" 270 us into the
+low-power 1 ms ramp at crossing typical_cold_low (tt, -40 C) and 2.7 V, on an npn13G2 of the
+extracted macro, so rows ramp_vce, ramp_bias_vce and ramp_bias_v_vce have no value there
+(doc/crossings.rst); every other crossing and every corner of CI runs through. Cause: the
+timestep control of ngspice, not the circuit. The same run on a copy of benches/startup.sp
+whose 1 ms ramps step at up to 250 ns instead of 1 us runs through and meets the three rows
+with 1.409 V, 1.346 V and 1.725 V (extracted macro). The bench is unchanged, because a finer
+step also changes the start-up run of CI, whose 1 ms ramps were given the 1 us step to bring
+CI's time down. Runs: ``signoff sim signoff/crossings/varline.toml startup --corner
+typical_cold_low --at vdd=2.7 --samples 0`` with both decks.

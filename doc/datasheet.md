@@ -49,7 +49,7 @@ the macro, where your chip places a spiral inductor of that value (see Placing t
 | rf2 | RF, 50 ohm | port 2, output when dir is low and input when dir is high. AC-coupled on chip. TopMetal2 on the top edge, the signal of a ground-signal-ground group |
 | vcc | supply | 2.3 to 2.7 V. TopMetal2 on the left edge, under the ground bus's gnd pin, and the supply terminal of each choke site |
 | gnd | ground | TopMetal2: the five ground landings over the core, the grounds of both port groups, the ground bus end and the ground column on the left edge, every ground stripe's end and choke B's bypass on the top edge, and choke A's bypass on the bottom edge |
-| iref | current input | 100 uA sunk by the macro, the reference of every cell current. Metal4 on the left edge |
+| iref | current input | 100 uA sunk by the macro, the reference of the part of each cell current that the mode bias mirrors from it (see Operating conditions). Metal4 on the left edge |
 | dir | logic input | low: rf1 to rf2 (forward cells on), high: rf2 to rf1 (reverse cells on). Metal4 on the left edge |
 | mode | logic input | low: full bias, high: low-power bias. Metal4 on the left edge |
 | pa, a1 to a4, ta | coil terminals | line A: the terminals of the coil sites under the core, TopMetal2 |
@@ -64,6 +64,7 @@ terminals, and vcc their supply terminals.
 | parameter | condition |
 |---|---|
 | supply, vcc | 2.3 to 2.7 V, nominal 2.5 V, through about 1 nH of bond wire |
+| supply rise time | from zero to its final value in 1 us or longer, as the start-up testbench ramps it |
 | temperature | -40 to 105 C |
 | reference current, iref | 100 uA into the pin, from a current source referred to vcc |
 | iref source compliance | the source must work with vcc less the pin voltage across it (row iref_headroom) |
@@ -71,21 +72,25 @@ terminals, and vcc their supply terminals.
 | dir and mode levels | 0 V for low and vcc for high, static CMOS levels |
 | RF source and load | 50 ohm |
 
-vcc must never exceed 2.7 V, not even during a ramp, because the rows that hold every HBT
-of the macro to its rating are checked at 2.7 V, in every state, across every dir and mode
-edge and through the supply ramps. Every npn13G2, in the cells and in the bias, is held at
-or below 1.5 V of collector-emitter voltage (rows vce_limit, toggle_vce, ramp_vce, bias_vce
-and ramp_bias_vce). The mode bias's npn13G2v, whose model card gives a vce_max of 2.2 V, are
-held at or below 2.2 V (rows bias_v_vce and ramp_bias_v_vce). The macro
-contains its own supply decoupling, damped against 1 nH of bond wire, beside the vcc pin, and
-a damped bypass at each choke's supply end. A supply feed with much more inductance has not
-been simulated.
+vcc must never exceed 2.7 V, not even during a ramp, because the rows that hold every HBT of
+the macro to its rating are checked at 2.7 V, in every state, across every dir and mode edge
+and through supply ramps from zero of 1 us and of 1 ms. Every npn13G2, in the cells and in
+the bias, is held at or below 1.5 V of collector-emitter voltage (rows vce_limit,
+toggle_vce, ramp_vce, bias_vce and ramp_bias_vce). The mode bias's npn13G2v, whose model
+card gives a vce_max of 2.2 V, are held at or below 2.2 V (rows bias_v_vce and
+ramp_bias_v_vce). The macro contains its own supply decoupling, damped against 1 nH of bond
+wire, beside the vcc pin, and a damped bypass at each choke's supply end. A supply feed with
+much more inductance has not been simulated.
 
-Every cell current is mirrored from iref, so gain, noise figure and power follow the
-accuracy of your reference. The iref pin sits one VBE above ground. Every testbench of the
-amplifier feeds it from a pMOS mirror off the supply, as a bias block on your chip would, and
-row iref_headroom gives the voltage left across that source. A step of iref settles without ringing with up to
-50 pF on the pin (row iref_step_overshoot).
+Each cell current is the sum of two parts that the mode bias adds at its mirror node: a copy
+of iref and a copy of the current of its PTAT stage. The PTAT stage gives the larger part
+and runs without iref, so the cells stay biased when no reference flows, and removing iref
+does not turn the amplifier off. An error in your reference moves the cell currents, and
+with them gain, noise figure and power, by only part of that error. The iref pin sits one
+VBE above ground. Every testbench of the amplifier feeds it from a pMOS mirror off the
+supply, as a bias block on your chip would, and row iref_headroom gives the voltage left
+across that source. A step of iref settles without ringing with up to 50 pF on the pin (row
+iref_step_overshoot).
 
 dir and mode connect only to gates in the control block, which runs from vcc, so drive them
 from logic on the same supply. The testbenches drive both pins through 1 kohm, and the vce
@@ -147,9 +152,15 @@ and again in 1 ms, in both modes, with dir held low and iref from a pMOS mirror 
 ramping supply. The bias must settle (row startup_time), the PTAT stage must start after the
 slow ramp as well as the fast one (row startup_bias), and both the PTAT and the cell currents
 must end at the operating point that the gain testbenches use (rows startup_ptat_state and
-startup_cell_state). Row ramp_vce holds the cell HBTs under 1.5 V during the ramps. If iref
-on your chip arrives after vcc, or dir is high during the ramp, that case has not been
-simulated.
+startup_cell_state). Row ramp_vce holds the cell HBTs under 1.5 V during these two ramps.
+
+Let vcc rise from zero in 1 us or longer. A much faster ramp fails: line B, which holds the
+forward cells' collectors, follows vcc through its choke within nanoseconds, while the
+cascode base rail and the tap charge through their capacitors over tens to hundreds of
+nanoseconds, so the on cells' cascode HBTs take nearly the whole supply, far above 1.5 V,
+until their base rail arrives, and vcc rings through the bond wire to above 2.7 V at the
+pin. If iref on your chip arrives after vcc, or dir is high during the ramp, that case has
+not been simulated.
 
 ## Performance
 
@@ -159,11 +170,12 @@ the sign-off.
 
 <!-- performance begin -->
 These tables were generated by `make datasheet` from `signoff run signoff/varline.toml`
-(build/signoff/varline/spec/values.csv). Extracted layout means that the run simulated
-varline_core from its extracted layout and every other cell from its schematic. The typical
-value is taken at tt, at the corner's own supply and temperature unless the condition names
-others. The worst value is taken over every corner, supply, temperature and sample that the
-row ran.
+(build/signoff/varline/spec/values.csv). The run simulated the whole of varline_macro, every
+block drawn in it, from its extracted layout, and the cells outside it (coil) from their
+schematics. The loop and ground benches list no drawn cell and simulate their own schematic
+copies of the blocks. The typical value is taken at tt, at the corner's own supply and
+temperature unless the condition names others. The worst value is taken over every corner,
+supply, temperature and sample that the row ran.
 
 | corner | process | vcc | temperature | device models |
 |---|---|---|---|---|
@@ -174,57 +186,68 @@ row ran.
 
 | row | parameter | condition | limit | typical (tt) | worst (where) | source |
 |---|---|---|---|---|---|---|
-| gain_typ | S21 at 10 GHz, full mode, worse direction, typical corner | tt | >= 10 dB | 15.04 dB | 15.04 dB (tt) | extracted layout, `signoff run` |
-| gain_fwd | S21 at 10 GHz, full mode, port 1 to port 2 | every corner | >= 10 dB | 15.04 dB | 13.57 dB (slow_hot) | extracted layout, `signoff run` |
-| gain_rev | S21 at 10 GHz, full mode, port 2 to port 1 | every corner | >= 10 dB | 15.04 dB | 13.57 dB (slow_hot) | extracted layout, `signoff run` |
-| flat_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, forward | every corner | <= 3 dB | 0.48 dB | 0.9451 dB (fast_hot) | extracted layout, `signoff run` |
-| flat_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, reverse | every corner | <= 3 dB | 0.48 dB | 0.9451 dB (fast_hot) | extracted layout, `signoff run` |
-| flat_low_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, forward | every corner | <= 3 dB | 0.4592 dB | 0.9368 dB (fast_hot) | extracted layout, `signoff run` |
-| flat_low_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, reverse | every corner | <= 3 dB | 0.4592 dB | 0.9368 dB (fast_hot) | extracted layout, `signoff run` |
-| s11_fwd | worst S11 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -15.47 dB | -14.78 dB (slow_hot) | extracted layout, `signoff run` |
-| s22_fwd | worst S22 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -15.11 dB | -12.91 dB (fast_hot) | extracted layout, `signoff run` |
-| s11_rev | worst S11 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -15.11 dB | -12.91 dB (fast_hot) | extracted layout, `signoff run` |
-| s22_rev | worst S22 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -15.47 dB | -14.78 dB (slow_hot) | extracted layout, `signoff run` |
-| nf_fwd | noise figure at 10 GHz, full mode, forward, source at 290 K | every corner | <= 5.5 dB | 3.589 dB | 4.458 dB (slow_hot) | extracted layout, `signoff run` |
-| nf_rev | noise figure at 10 GHz, full mode, reverse, source at 290 K | every corner | <= 5.5 dB | 3.589 dB | 4.458 dB (slow_hot) | extracted layout, `signoff run` |
-| nf_fwd_stretch | stretch noise figure at 10 GHz, forward | every corner | <= 4.5 dB, stretch | 3.589 dB | 4.458 dB (slow_hot) | extracted layout, `signoff run` |
-| nf_rev_stretch | stretch noise figure at 10 GHz, reverse | every corner | <= 4.5 dB, stretch | 3.589 dB | 4.458 dB (slow_hot) | extracted layout, `signoff run` |
-| drift_fwd | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, forward | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4795 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
-| drift_rev | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, reverse | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4795 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
+| gain_typ | S21 at 10 GHz, full mode, worse direction, typical corner | tt | >= 10 dB | 15.94 dB | 15.94 dB (tt) | extracted layout, `signoff run` |
+| gain_fwd | S21 at 10 GHz, full mode, port 1 to port 2 | every corner | >= 10 dB | 15.95 dB | 14.41 dB (slow_hot) | extracted layout, `signoff run` |
+| gain_rev | S21 at 10 GHz, full mode, port 2 to port 1 | every corner | >= 10 dB | 15.94 dB | 14.39 dB (slow_hot) | extracted layout, `signoff run` |
+| flat_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, forward | every corner | <= 3 dB | 0.8319 dB | 1.327 dB (fast_hot) | extracted layout, `signoff run` |
+| flat_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, reverse | every corner | <= 3 dB | 0.8168 dB | 1.316 dB (fast_hot) | extracted layout, `signoff run` |
+| flat_low_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, forward | every corner | <= 3 dB | 0.7929 dB | 1.358 dB (slow_hot) | extracted layout, `signoff run` |
+| flat_low_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, reverse | every corner | <= 3 dB | 0.7774 dB | 1.311 dB (slow_hot) | extracted layout, `signoff run` |
+| s11_fwd | worst S11 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -9.5 dB | -9.365 dB (slow_cold) | extracted layout, `signoff run` |
+| s22_fwd | worst S22 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -10.82 dB | -9.326 dB (fast_hot) | extracted layout, `signoff run` |
+| s11_rev | worst S11 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -9.88 dB | -8.511 dB (fast_hot) | extracted layout, `signoff run` |
+| s22_rev | worst S22 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -11.08 dB | -11.08 dB (tt) | extracted layout, `signoff run` |
+| nf_fwd | noise figure at 10 GHz, full mode, forward, source at 290 K | every corner | <= 5.5 dB | 3.573 dB | 4.424 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_rev | noise figure at 10 GHz, full mode, reverse, source at 290 K | every corner | <= 5.5 dB | 3.608 dB | 4.463 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_fwd_stretch | stretch noise figure at 10 GHz, forward | every corner | <= 4.5 dB, stretch | 3.573 dB | 4.424 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_rev_stretch | stretch noise figure at 10 GHz, reverse | every corner | <= 4.5 dB, stretch | 3.608 dB | 4.463 dB (slow_hot) | extracted layout, `signoff run` |
+| drift_fwd | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, forward | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4724 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
+| drift_rev | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, reverse | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4763 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
 | low_current_fwd | supply current, low-power over full mode, forward | every corner | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | extracted layout, `signoff run` |
 | low_current_rev | supply current, low-power over full mode, reverse | every corner | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | extracted layout, `signoff run` |
-| low_gain_fwd | S21 at 10 GHz, low-power mode, forward | every corner | >= 4.5 dB | 11.75 dB | 10.21 dB (slow_hot) | extracted layout, `signoff run` |
-| low_gain_rev | S21 at 10 GHz, low-power mode, reverse | every corner | >= 4.5 dB | 11.75 dB | 10.21 dB (slow_hot) | extracted layout, `signoff run` |
+| low_gain_fwd | S21 at 10 GHz, low-power mode, forward | every corner | >= 4.5 dB | 12.66 dB | 11.06 dB (slow_hot) | extracted layout, `signoff run` |
+| low_gain_rev | S21 at 10 GHz, low-power mode, reverse | every corner | >= 4.5 dB | 12.65 dB | 11.04 dB (slow_hot) | extracted layout, `signoff run` |
 | power_fwd | supply power, full mode, forward, typical | tt | <= 90 mW | 47.73 mW | 47.73 mW (tt) | extracted layout, `signoff run` |
 | power_rev | supply power, full mode, reverse, typical | tt | <= 90 mW | 47.73 mW | 47.73 mW (tt) | extracted layout, `signoff run` |
-| mu_full_fwd | smallest mu from 0.1 to 40 GHz, full mode, forward | every corner | >= 1 | 1.121 | 1.099 (fast_hot) | extracted layout, `signoff run` |
-| mu_full_rev | smallest mu from 0.1 to 40 GHz, full mode, reverse | every corner | >= 1 | 1.121 | 1.1 (fast_hot) | extracted layout, `signoff run` |
-| mu_low_fwd | smallest mu from 0.1 to 40 GHz, low-power mode, forward | every corner | >= 1 | 1.121 | 1.099 (fast_hot) | extracted layout, `signoff run` |
-| mu_low_rev | smallest mu from 0.1 to 40 GHz, low-power mode, reverse | every corner | >= 1 | 1.121 | 1.1 (fast_hot) | extracted layout, `signoff run` |
-| startup_time | from the start of a 1 us supply ramp until the supply current stays within 2% of its final value, worse mode | every corner | <= 10 us | 1.006 us | 1.011 us (slow_cold) | extracted layout, `signoff run` |
+| mu_full_fwd | smallest mu from 0.1 to 40 GHz, full mode, forward | every corner | >= 1 | 1.128 | 1.105 (fast_hot) | extracted layout, `signoff run` |
+| mu_full_rev | smallest mu from 0.1 to 40 GHz, full mode, reverse | every corner | >= 1 | 1.128 | 1.106 (fast_hot) | extracted layout, `signoff run` |
+| mu_low_fwd | smallest mu from 0.1 to 40 GHz, low-power mode, forward | every corner | >= 1 | 1.128 | 1.105 (fast_hot) | extracted layout, `signoff run` |
+| mu_low_rev | smallest mu from 0.1 to 40 GHz, low-power mode, reverse | every corner | >= 1 | 1.129 | 1.106 (fast_hot) | extracted layout, `signoff run` |
+| startup_time | from the start of a 1 us supply ramp until the supply current stays within 2% of its final value, worse mode | every corner | <= 10 us | 1.005 us | 1.008 us (slow_cold) | extracted layout, `signoff run` |
 | startup_bias | PTAT stage current at the end of a 1 us and of a 1 ms supply ramp, the smaller, both modes | every corner | >= 1 uA | 24.33 uA | 18.71 uA (slow_cold) | extracted layout, `signoff run` |
 | vce_limit | largest DC collector-emitter voltage of any HBT in on and off cells, both directions and modes | every corner at 2.7 V | <= 1.5 V | 1.394 V (vdd=2.7) | 1.398 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
-| vce_mismatch | collector-emitter limit under mismatch | 10 mismatch samples of tt at 2.7 V | <= 1.5 V |  | 1.397 V (tt vdd=2.7 sample 7) | extracted layout, `signoff run` |
-| gain_mismatch | S21 at 10 GHz, full mode, worse direction, under mismatch | 10 mismatch samples of tt | >= 10 dB |  | 14.77 dB (tt sample 10) | extracted layout, `signoff run` |
-| low_current_mismatch | low-power current ratio, worse direction, under mismatch | 10 mismatch samples of tt | <= 0.55 |  | 0.4924 (tt sample 3) | extracted layout, `signoff run` |
-| model_agreement | \|S21 model - S21 transistors\| at 10 GHz, full mode, worse direction | every corner | <= 1 dB | 0.05472 dB | 0.0689 dB (slow_cold) | model, `signoff run`, cells measured on the extracted layout |
-| op1db_stretch | output 1 dB compression point at 10 GHz from the model, worse direction | every corner | >= 0 dBm, stretch | 5.969 dBm | 4.13 dBm (slow_cold) | model, `signoff run`, cells measured on the extracted layout |
+| vce_mismatch | collector-emitter limit under mismatch | 10 mismatch samples of tt at 2.7 V | <= 1.5 V |  | 1.398 V (tt vdd=2.7 sample 2) | extracted layout, `signoff run` |
+| gain_mismatch | S21 at 10 GHz, full mode, worse direction, under mismatch | 10 mismatch samples of tt | >= 10 dB |  | 15.36 dB (tt sample 2) | extracted layout, `signoff run` |
+| low_current_mismatch | low-power current ratio, worse direction, under mismatch | 10 mismatch samples of tt | <= 0.55 |  | 0.4874 (tt sample 9) | extracted layout, `signoff run` |
+| model_agreement | \|S21 model - S21 transistors\| at 10 GHz, full mode, worse direction | every corner | <= 1 dB | 0.4513 dB | 0.4943 dB (slow_cold) | model, `signoff run`, cells measured on the extracted layout |
+| op1db_stretch | output 1 dB compression point at 10 GHz from the model, worse direction | every corner | >= 0 dBm, stretch | 6.414 dBm | 4.749 dBm (slow_cold) | model, `signoff run`, cells measured on the extracted layout |
 
 The project's own rows, from the same run:
 
 | row | parameter | condition | limit | typical (tt) | worst (where) | source |
 |---|---|---|---|---|---|---|
-| helper_phase_margin | phase margin of the beta-helper loop, broken at the base of xqh, worse of full and low-power mode, schematic | every corner | >= 45 deg | 68.38 deg | 64.28 deg (fast_hot) | schematic, `signoff run` (bench loop) |
+| helper_phase_margin | phase margin of the beta-helper loop, broken at the base of xqh, worse of full and low-power mode, schematic | every corner | >= 45 deg | 68.37 deg | 64.27 deg (fast_hot) | schematic, `signoff run` (bench loop) |
 | ptat_loop_gain | largest gain of the PTAT loop, broken at the gate of xmpa, wherever its phase is 180 deg (DC included), both modes, schematic | every corner | <= -6 dB | -9.566 dB | -9.501 dB (slow_hot) | schematic, `signoff run` (bench loop) |
-| iref_step_overshoot | overshoot of the supply current after a 100 to 110 uA iref step, with 0, 10 and 50 pF on the pin, in percent, so the bias follows its reference without ringing | every corner | <= 10 | 0.2063 | 0.2063 (tt) | extracted layout, `signoff run` |
-| bias_vce | largest DC collector-emitter voltage of any bias npn13G2, all four states | every corner at 2.7 V | <= 1.5 V | 1.351 V (vdd=2.7) | 1.356 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
-| q2_headroom | smallest on-cell cascode VCE, the lower end of the HBT model's valid range | every corner | >= 0.4 V | 0.8301 V | 0.7544 V (slow_hot) | extracted layout, `signoff run` |
+| iref_step_overshoot | overshoot of the supply current after a 100 to 110 uA iref step, with 0, 10 and 50 pF on the pin, in percent, so the bias follows its reference without ringing | every corner | <= 10 | 0 | 0.003246 (slow_cold) | extracted layout, `signoff run` |
+| bias_vce | largest collector-emitter voltage of any bias npn13G2 over every state and edge | every corner at 2.7 V | <= 1.5 V | 1.351 V (vdd=2.7) | 1.357 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
+| bias_v_vce | largest collector-emitter voltage of any mode bias npn13G2v over every state and edge, against the 2.2 V vce_max of its model card | every corner at 2.7 V | <= 2.2 V | 1.89 V (vdd=2.7) | 1.94 V (fast_hot vdd=2.7) | extracted layout, `signoff run` |
+| q2_headroom | smallest on-cell cascode VCE, the lower end of the HBT model's valid range | every corner | >= 0.4 V | 0.8117 V | 0.735 V (slow_hot) | extracted layout, `signoff run` |
 | q1_headroom | smallest on-cell input-device VCE, so Q1's collector-base junction stays reverse biased | every corner | >= 0.9 V | 1.147 V | 0.9923 V (slow_hot) | extracted layout, `signoff run` |
-| toggle_vce | peak collector-emitter voltage of every cell HBT across both dir edges and both mode edges | every corner at 2.7 V | <= 1.5 V | 1.425 V (vdd=2.7) | 1.444 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
+| toggle_vce | peak collector-emitter voltage of every cell HBT across both dir edges and both mode edges | every corner at 2.7 V | <= 1.5 V | 1.421 V (vdd=2.7) | 1.441 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
 | ramp_vce | peak collector-emitter voltage of every cell HBT during the 1 us and 1 ms supply ramps, both modes | every corner at 2.7 V | <= 1.5 V | 1.41 V (vdd=2.7) | 1.42 V (slow_hot vdd=2.7) | extracted layout, `signoff run` |
+| ramp_bias_vce | peak collector-emitter voltage of every bias npn13G2 during the 1 us and 1 ms supply ramps, both modes | every corner at 2.7 V | <= 1.5 V | 1.348 V (vdd=2.7) | 1.348 V (tt vdd=2.7) | extracted layout, `signoff run` |
+| ramp_bias_v_vce | peak collector-emitter voltage of every mode bias npn13G2v during the supply ramps, against its 2.2 V vce_max | every corner at 2.7 V | <= 2.2 V | 1.731 V (vdd=2.7) | 1.804 V (fast_hot vdd=2.7) | extracted layout, `signoff run` |
 | iref_headroom | vcc less the iref pin voltage, left to the user's current source | every corner | >= 1.2 V | 1.611 V | 1.328 V (slow_cold) | extracted layout, `signoff run` |
-| startup_ptat_state | PTAT stage current after each ramp against the operating point, both modes, in percent | every corner | <= 5 | 0 | 0 (tt) | extracted layout, `signoff run` |
-| startup_cell_state | on-set cell current after each ramp against the operating point, both modes, in percent | every corner | <= 5 | 0 | 0 (tt) | extracted layout, `signoff run` |
+| startup_ptat_state | PTAT stage current after each ramp against the operating point, both modes, in percent | every corner | <= 5 | 0 | 2.3e-05 (slow_cold) | extracted layout, `signoff run` |
+| startup_cell_state | on-set cell current after each ramp against the operating point, both modes, in percent | every corner | <= 5 | 0.000227 | 0.000473 (fast_hot) | extracted layout, `signoff run` |
+| ground_current_spread | spread of the four forward cells' currents on the drawn network, in percent of their mean | every corner | <= 2 | 0.06552 | 0.1646 (slow_hot) | schematic, `signoff run` (bench ground) |
+| ground_current_shift | largest change of a forward cell's current from the ideal ground to the drawn network, in percent | every corner | <= 2 | 0.3966 | 0.437 (slow_hot) | schematic, `signoff run` (bench ground) |
+| ground_gain_shift | change of S21 at 10 GHz from the ideal ground to the drawn network | every corner | <= 0.1 dB | 0.07347 dB | 0.08796 dB (fast_hot) | schematic, `signoff run` (bench ground) |
+| ground_flatness_shift | change of the flatness from 2 to 20 GHz from the ideal ground to the drawn network | every corner | <= 0.1 dB | 0.05582 dB | 0.06993 dB (fast_hot) | schematic, `signoff run` (bench ground) |
+| returns_gain_shift | change of S21 at 10 GHz from the cell grounds on resistance alone to the same with their inductance, worse direction, schematic | every corner | <= 0.3 dB | 0.2152 dB | 0.2272 dB (fast_hot) | schematic, `signoff run` (bench returns) |
+| returns_flat_shift | change of the flatness from 2 to 20 GHz, the same runs | every corner | <= 0.3 dB | 0.1813 dB | 0.2788 dB (fast_hot) | schematic, `signoff run` (bench returns) |
+| returns_match | worst S11 or S22 from 2 to 20 GHz, full mode, both directions, extracted macro with the loops of its feeds and supply at its pins | every corner | <= -7 dB | -11.26 dB | -9.824 dB (fast_hot) | extracted layout, `signoff run` |
+| returns_mu | lowest mu from 0.1 to 40 GHz, both modes and directions, the same runs | every corner | >= 1 | 1.13 | 1.107 (fast_hot) | extracted layout, `signoff run` |
 <!-- performance end -->
 
 ## Curves
@@ -324,8 +347,9 @@ ground grid, on each landing over the core. The landings are the TopMetal2 strip
 cross the core at its pair boundaries, 12 um wide and 119 um long, clear of every line node;
 each cell's ground reaches its landing on a 25 um TopMetal2 strap. The returns bench takes
 the chip's ground at the middle of each landing, where each cell's ground inductance is 8.8 to
-10.4 pH (doc/ground.rst), and S21 moves by 0.22 dB or less against the same cells on
-resistance alone (row returns_gain_shift). Any inductance between a landing and your ground
+10.4 pH (doc/ground.rst, estimated by `make layout` from the drawn layout), and S21 moves by
+0.23 dB or less against the same cells on resistance alone (row returns_gain_shift, schematic
+copies of the cells in `signoff run`). Any inductance between a landing and your ground
 adds to every cell's; keep it under 5 pH, because 15 pH in each cell moves S21 by about
 0.3 dB.
 
@@ -358,7 +382,8 @@ the metals of the HBT rows, and off the plates of every MIM and the metals next 
 rest of the macro may be filled. `make density` runs the kit's density deck on the macro in an
 800 um frame filled by the kit's filler, and `make antenna` runs the kit's antenna deck on the
 macro; both report no violation in the run of the performance tables. The macro holds
-117,928 um2 of MIM, two thirds of the 174,800 um2 that the kit recommends for a whole chip
+132,328 um2 of MIM (its MIM layer, read from the drawn GDS), three quarters of the 174,800 um2
+that the kit recommends for a whole chip
 (rule MIM.gR), so budget the rest of your chip's MIM against it.
 
 ## Layout
@@ -381,35 +406,63 @@ LEF that agrees with the layout; signoff's DRC leaves out the antenna rules and 
 rules, which the two make targets above run.
 
 <!-- layout begin -->
-varline_core measures 1012.45 by 82.9 um. The size and the port labels below were read by
-`make datasheet` from build/layout/varline_core.gds, whose outline and labels match the
-layout that `signoff run` extracted (build/signoff/varline/cells/varline_core/flat.gds).
-Each position is that of the port's label, from the lower-left corner of the cell.
+varline_macro measures 1436.18 by 651.1 um. The size and the port labels below were read by
+`make datasheet` from build/layout/varline_macro.gds, whose outline and labels match the
+layout that `signoff run` extracted (build/signoff/varline/cells/varline_macro/flat.gds).
+Each position is that of the port's label, from the lower-left corner of the cell. A port
+with several pins has a row for each.
 
 | port | layer | x (um) | y (um) |
 |---|---|---|---|
-| a1 | TopMetal1 | 438.45 | 1.5 |
-| a2 | TopMetal1 | 602.45 | 1.5 |
-| a3 | TopMetal1 | 766.45 | 1.5 |
-| a4 | TopMetal1 | 930.45 | 1.5 |
-| b1 | TopMetal1 | 438.45 | 60.5 |
-| b2 | TopMetal1 | 602.45 | 60.5 |
-| b3 | TopMetal1 | 766.45 | 60.5 |
-| b4 | TopMetal1 | 930.45 | 60.5 |
-| cbf | Metal4 | 1009.95 | 40.5 |
-| cbr | Metal4 | 1009.95 | 21.5 |
-| tap | Metal4 | 1009.95 | 25.5 |
-| iref | Metal3 | 86 | 82.4 |
-| modex | Metal3 | 242 | 82.4 |
-| modeb | Metal3 | 246 | 82.4 |
-| enf | Metal3 | 290 | 82.4 |
-| enfb | Metal3 | 294 | 82.4 |
-| enr | Metal3 | 298 | 82.4 |
-| enrb | Metal3 | 266 | 82.4 |
-| clf | Metal4 | 1009.95 | 23.5 |
-| clr | Metal4 | 1009.95 | 38.5 |
-| vcc | Metal4 | 1009.95 | 13.5 |
-| gnd | Metal4 | 1009.95 | 31 |
+| rf1 | TopMetal2 | 1 | 268.45 |
+| rf2 | TopMetal2 | 1223.79 | 650.1 |
+| vcc | TopMetal2 | 1 | 188 |
+| vcc | TopMetal2 | 1272.28 | 208.3 |
+| vcc | TopMetal2 | 104.72 | 487.2 |
+| gnd | TopMetal2 | 1204.18 | 1 |
+| gnd | TopMetal2 | 1 | 221 |
+| gnd | TopMetal2 | 1 | 247.225 |
+| gnd | TopMetal2 | 1 | 290.45 |
+| gnd | TopMetal2 | 436.45 | 412.7 |
+| gnd | TopMetal2 | 600.45 | 412.7 |
+| gnd | TopMetal2 | 764.45 | 412.7 |
+| gnd | TopMetal2 | 928.45 | 412.7 |
+| gnd | TopMetal2 | 1092.45 | 412.7 |
+| gnd | TopMetal2 | 1 | 475.775 |
+| gnd | TopMetal2 | 44.86 | 650.1 |
+| gnd | TopMetal2 | 270.82 | 650.1 |
+| gnd | TopMetal2 | 436.45 | 650.1 |
+| gnd | TopMetal2 | 600.45 | 650.1 |
+| gnd | TopMetal2 | 764.45 | 650.1 |
+| gnd | TopMetal2 | 928.45 | 650.1 |
+| gnd | TopMetal2 | 1092.45 | 650.1 |
+| gnd | TopMetal2 | 1201.79 | 650.1 |
+| gnd | TopMetal2 | 1245.79 | 650.1 |
+| iref | Metal4 | 1 | 195 |
+| dir | Metal4 | 1 | 216 |
+| mode | Metal4 | 1 | 219 |
+| pa | TopMetal2 | 456.95 | 338.2 |
+| a1 | TopMetal2 | 524.85 | 338.2 |
+| a1 | TopMetal2 | 620.95 | 338.2 |
+| a2 | TopMetal2 | 688.85 | 338.2 |
+| a2 | TopMetal2 | 784.95 | 338.2 |
+| a3 | TopMetal2 | 852.85 | 338.2 |
+| a3 | TopMetal2 | 948.95 | 338.2 |
+| a4 | TopMetal2 | 1016.85 | 338.2 |
+| a4 | TopMetal2 | 1112.95 | 338.2 |
+| ta | TopMetal2 | 1186.15 | 338.2 |
+| ta | TopMetal2 | 1272.28 | 347.2 |
+| tb | TopMetal2 | 243.62 | 487.2 |
+| tb | TopMetal2 | 342.75 | 487.2 |
+| b1 | TopMetal2 | 415.95 | 487.2 |
+| b1 | TopMetal2 | 512.05 | 487.2 |
+| b2 | TopMetal2 | 579.95 | 487.2 |
+| b2 | TopMetal2 | 676.05 | 487.2 |
+| b3 | TopMetal2 | 743.95 | 487.2 |
+| b3 | TopMetal2 | 840.05 | 487.2 |
+| b4 | TopMetal2 | 907.95 | 487.2 |
+| b4 | TopMetal2 | 1004.05 | 487.2 |
+| pb | TopMetal2 | 1071.95 | 487.2 |
 <!-- layout end -->
 
 ![varline_macro layout](layout.png)
