@@ -175,6 +175,10 @@ extracted macro runs through at every corner (doc/failures.rst). The schematic c
 from `signoff sim signoff/varline.toml cell sp_full sp_low noise supply drift vce startup
 iref_step loop ground returns --schematic --out build/schematic`.
 
+The `signoff run` columns were generated from a whole run in a working tree whose values.csv
+is the same, byte for byte, as that of the last CI run: `bash .ci/run` on a fresh clone of
+4d9856a with an empty HOME, which passed in 20 minutes on an 8-core machine.
+
 Rows model_agreement and op1db_stretch come from the Verilog-A model, whose cell parameters
 the model bench takes at each corner from the macro of the same run, so the `signoff run`
 columns hold a model fitted to the extracted macro. `make compression` and `make two-tone`
