@@ -6,8 +6,8 @@ import textwrap
 from pathlib import Path
 
 from results import (
-    ROOT, TYPICAL, ResultsError, cells, drawn_cells, limit_text, listed_cells, read_config, read_pending, read_values,
-    simulated, splice,
+    ROOT, TYPICAL, ResultsError, cells, drawn_cells, limit_text, read_config, read_pending, read_values, runs_drawn,
+    simulated, splice, spoken_list,
 )
 
 PERFORMANCE = ("<!-- performance begin -->", "<!-- performance end -->")
@@ -32,8 +32,7 @@ def report(message):
 def spoken(values, unit=""):
     values = values if isinstance(values, list) else [values]
     words = [f"{value:g}" if isinstance(value, (int, float)) else str(value) for value in values]
-    text = words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
-    return f"{text} {unit}".strip()
+    return f"{spoken_list(words)} {unit}".strip()
 
 
 def condition(row):
@@ -62,8 +61,7 @@ def source(row, benches, drawn):
 
     # a command bench simulates only the cells that it lists, and the returns bench takes some
     # figures from its own schematic copies of the cells although it lists the macro too
-    listed = listed_cells(benches[bench])
-    if row["figure"] not in OWN_COPIES and any(listed is None or cell in listed for cell in drawn):
+    if row["figure"] not in OWN_COPIES and runs_drawn(benches[bench], drawn):
         return "extracted layout", RUN_LABEL
     return "schematic", f"{RUN_LABEL} (bench {bench})"
 

@@ -222,9 +222,12 @@ def spoken_list(words):
     return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
 
-def listed_cells(bench):
+def runs_drawn(bench, drawn):
+    """Whether a bench simulates a drawn cell: a deck bench simulates every cell, a command
+    bench only the cells that it lists."""
     listed = bench.get("cell")
-    return [listed] if isinstance(listed, str) else listed
+    listed = [listed] if isinstance(listed, str) else listed
+    return listed is None or any(cell in listed for cell in drawn)
 
 
 def simulated(config, config_path, run_benches=None):
@@ -237,8 +240,7 @@ def simulated(config, config_path, run_benches=None):
     others = [cell for cell in dict.fromkeys(library + [cell["name"] for cell in config.get("cell", [])]) if cell not in drawn]
     own = [
         bench["name"] for bench in config.get("bench", [])
-        if listed_cells(bench) is not None and not any(cell in listed_cells(bench) for cell in drawn)
-        and (run_benches is None or bench["name"] in run_benches)
+        if not runs_drawn(bench, drawn) and (run_benches is None or bench["name"] in run_benches)
     ]
     text = f"the whole of {spoken_list(drawn)}, every block drawn in it, from its extracted layout"
     if others:
