@@ -12,7 +12,7 @@ export PYTHON_EXE
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test model signoff layout antenna density results datasheet crossings touchstone curves compression two-tone pending sim clean
+.PHONY: all setup test model signoff layout antenna density spacing results datasheet crossings touchstone curves compression two-tone pending sim clean
 
 all: test signoff
 
@@ -60,6 +60,11 @@ antenna: layout
 
 density: layout
 	$(PYTHON_EXE) checks/layout_checks.py density build/layout/varline_macro.gds --work build/checks/density
+
+# the space beside wide lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on the macro, two wide lines side by
+# side among them, which the kit's deck in signoff does not see
+spacing: layout
+	$(PYTHON_EXE) checks/layout_checks.py spacing build/layout/varline_macro.gds
 
 # one bench at one corner while designing: make sim BENCH=sp_full CORNER=tt
 BENCH ?= sp_full

@@ -1,6 +1,7 @@
-# Antenna and density checks
+# Antenna, density and wide-line spacing checks
 
 import argparse
+import json
 import math
 import os
 import re
@@ -21,6 +22,13 @@ EDGE_SEAL = (39, 0)
 CHIP_BOUNDARY = (189, 0)    # prBoundary, the chip area that the density deck divides by
 FILL = {"Activ": (1, 22), "GatPoly": (5, 22), "Metal1": (8, 22), "Metal2": (10, 22), "Metal3": (30, 22),
         "Metal4": (50, 22), "Metal5": (67, 22), "TopMetal1": (126, 22), "TopMetal2": (134, 22)}
+
+# rules of a minimum space beside a wide line over a long run, from the kit's rule values by their
+# key: (rule, layer, datatype, key); the kit's TM2.bR leaves inductors (IND) out of the wide lines
+WIDE_LINE_RULES = [("M1.e", 8, 0, "M1_e"), ("M1.f", 8, 0, "M1_f")] + [
+    (f"M{n}.{kind}", layer, 0, f"Mn_{kind}") for n, layer in ((2, 10), (3, 30), (4, 50), (5, 67)) for kind in "ef"
+] + [("TM2.bR", 134, 0, "TM2_bR")]
+INDUCTOR = (27, 0)
 
 # cumulative ratio that each Ant.b, Ant.d, Ant.e and Ant.f rule compares, by the layer in its name
 ANTENNA_RATIOS = {
@@ -191,6 +199,8 @@ def describe(violation):
     places = ", ".join(f"({coordinate(x1)}, {coordinate(y1)})-({coordinate(x2)}, {coordinate(y2)})"
                        for x1, y1, x2, y2 in violation.places) or "no place given"
     text = f"  {violation.rule} in {violation.cell} at {places}"
+    if "space" in violation.values:
+        text += f", space {violation.values['space']:.3f} um"
 
     # the ratio the rule compares
     ratio = ANTENNA_RATIOS.get(violation.rule.partition("_")[2])
@@ -367,25 +377,93 @@ def density(arguments):
     return report
 
 
+def read_rule_values():
+    """The kit's rule values by their key, as its decks read them."""
+    path = kit_path("tech", "drc", "rule_decks", "sg13g2_tech_default.json")
+    try:
+        values = json.loads(path.read_text())["drc_rules"]
+    except (ValueError, KeyError) as error:
+        raise CheckError(f"cannot read the rule values in {path}: {error}") from None
+    return values
+
+
+def rule_value(values, key):
+    if key not in values:
+        raise CheckError(f"the kit's rule values have no {key}")
+    try:
+        return float(values[key])
+    except (TypeError, ValueError):
+        raise CheckError(f"the kit's rule value {key} is not a number: {values[key]!r}") from None
+
+
+def wide_line_violations(layout, cell, rule, layer, datatype, key, values):
+    """Pairs of facing edges of one metal closer than the space over a run longer than the limit,
+    across a gap or a notch, where at least one edge bounds a part of a line wider than the width.
+    Unlike the kit's deck, which checks the metal against its wide part, this also sees two wide
+    lines side by side."""
+    db = load_klayout()
+    space, width, run = (rule_value(values, key + suffix) for suffix in ("", "_w", "_cr"))
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return []
+    dbu = layout.dbu
+    metal = db.Region(cell.begin_shapes_rec(index)).merged()
+    candidates = metal
+    if rule == "TM2.bR" and (inductor := layout.find_layer(*INDUCTOR)) is not None:
+        candidates = metal - db.Region(cell.begin_shapes_rec(inductor))
+    half = round(width / 2 / dbu)
+    wide_edges = (candidates.sized(-half).sized(half) & metal).edges()
+
+    # the kit's run limit is 'more than', as its deck's projection limit of the run plus 1 nm
+    pairs = metal.space_check(round(space / dbu), False, db.Metrics.Euclidian, None, round(run / dbu) + 1, None)
+    violations = []
+    for pair in pairs.each():
+        if any(not (db.Edges([edge]) & wide_edges).is_empty() for edge in (pair.first, pair.second)):
+            box = pair.bbox().to_dtype(dbu)
+            violations.append(Violation(rule, cell.name, [(box.left, box.bottom, box.right, box.top)],
+                                        {"space": pair.distance() * dbu}, []))
+    return violations
+
+
+def spacing(arguments):
+    require_gds(arguments.gds)
+    db = load_klayout()
+    values = read_rule_values()
+    layout = db.Layout()
+    layout.read(str(arguments.gds))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{arguments.gds} has {len(tops)} top cells, not one")
+    print(f"checking the space beside wide lines in {tops[0].name} of {arguments.gds}")
+    violations = []
+    for rule, layer, datatype, key in WIDE_LINE_RULES:
+        violations += wide_line_violations(layout, tops[0], rule, layer, datatype, key, values)
+    return Report(tops[0].name, [rule for rule, *_ in WIDE_LINE_RULES], violations)
+
+
 def reread(arguments):
     print(f"reading {arguments.report}")
     return read_report(arguments.report)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run the kit's antenna or density deck on a drawn macro.")
+    parser = argparse.ArgumentParser(description="Run the kit's antenna or density deck on a drawn macro, or "
+                                                 "check the space beside its wide lines.")
     commands = parser.add_subparsers(dest="check", required=True)
     for name, text in (("antenna", "run the antenna deck on the macro"),
                        ("density", "fill a frame around the macro and run the density deck on it")):
         command = commands.add_parser(name, help=text)
         command.add_argument("gds", type=Path)
         command.add_argument("--work", type=Path, required=True, help="folder for the runs and their reports")
+    command = commands.add_parser("spacing", help="check the space beside wide lines on the kit's rule values")
+    command.add_argument("gds", type=Path)
     command = commands.add_parser("report", help="count the violations in a report that a deck wrote")
     command.add_argument("report", type=Path)
     arguments = parser.parse_args()
 
     try:
-        result = {"antenna": antenna, "density": density, "report": reread}[arguments.check](arguments)
+        result = {"antenna": antenna, "density": density, "spacing": spacing,
+                  "report": reread}[arguments.check](arguments)
     except CheckError as error:
         print(f"{arguments.check}: error: {error}", file=sys.stderr)
         return 2

@@ -9,8 +9,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import GATE_OVERHANG, PTAP_HEIGHT, TAP_HEIGHT, Mos, draw_ptap  # noqa: E402
-from kit import (CONTACT, METAL_SPACE, SHEET_OHMS, VIA_OHMS, VIAS, Canvas, Network, load_kit,  # noqa: E402
-                 pcell, shapes_of, snap, um, write_block)
+from kit import (CONTACT, METAL_SPACE, SHEET_OHMS, VIA_OHMS, VIAS, WIDE_LINE_SPACE, Canvas,  # noqa: E402
+                 Network, load_kit, pcell, shapes_of, snap, um, write_block)
 from line_ends import place_capacitor  # noqa: E402
 
 # device sizes from spice/decoupling.spice, as PCell parameters
@@ -80,8 +80,9 @@ def device_boxes(layout):
 
 
 def line_half():
-    """Half the height of a vcc line on Metal2, to the spacing from the dd sheets on each side."""
-    return GATE_GAP / 2 + SHEET_INSET - METAL_SPACE["Metal2"]
+    """Half the height of a vcc line on Metal2, Mn.e's spacing from the dd sheets on each side,
+    which are wider than 0.39 um."""
+    return GATE_GAP / 2 + SHEET_INSET - WIDE_LINE_SPACE["Metal2"]
 
 
 def row_heights(active_height):

@@ -32,6 +32,9 @@ VIA_PAD = 0.4           # square metal around a via, over the 0.144 um2 minimum 
 VIA_PITCH = 0.45        # 0.26 um between vias
 METAL_SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21,
                "TopMetal1": 1.64, "TopMetal2": 2.0}
+# space beside a wide line over a long run: Mn.e beside Metal2 to Metal5 over 0.39 um wide for more
+# than 1 um, TM2.bR beside TopMetal2 over 5 um wide for more than 50 um
+WIDE_LINE_SPACE = {"Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24, "TopMetal2": 5.0}
 
 # via from a metal to the next one up, in arrays that fill a box:
 # (layer, size, space, enclosure by the metal below, enclosure by the metal above)
@@ -165,13 +168,14 @@ class Canvas:
                     self.box(VIAS[METALS[level]][0], cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2)
 
     def via_array(self, layer, box, size, space):
-        """As many vias as fit in box, centred; returns how many."""
+        """As many vias as fit in box, centred, the first on the grid so that every via keeps its size;
+        returns how many."""
         columns = int((box.width() + space + 1e-6) // (size + space))
         rows = int((box.height() + space + 1e-6) // (size + space))
         if columns < 1 or rows < 1:
             raise ValueError(f"no room for {layer} in {box}")
-        x0 = box.center().x - (columns * size + (columns - 1) * space) / 2
-        y0 = box.center().y - (rows * size + (rows - 1) * space) / 2
+        x0 = snap(box.center().x - (columns * size + (columns - 1) * space) / 2)
+        y0 = snap(box.center().y - (rows * size + (rows - 1) * space) / 2)
         for column in range(columns):
             for row in range(rows):
                 x = x0 + column * (size + space)

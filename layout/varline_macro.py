@@ -12,7 +12,7 @@ from bypass import draw_bypass  # noqa: E402
 from cascode_bias import draw_cascode_bias  # noqa: E402
 from control import draw_control  # noqa: E402
 from decoupling import draw_decoupling  # noqa: E402
-from kit import FILLED, LAYERS, METAL_SPACE, METALS, Canvas, Network, new_layout, render, snap  # noqa: E402
+from kit import FILLED, LAYERS, METALS, WIDE_LINE_SPACE, Canvas, Network, new_layout, render, snap  # noqa: E402
 from line_ends import draw_port_coupling, draw_termination  # noqa: E402
 from mode_bias import draw_mode_bias  # noqa: E402
 from varline_core import STRIPE_HALF, Core  # noqa: E402
@@ -28,6 +28,7 @@ MOHAN_OCTAGON = (1.07, 2.29, 0.00, 0.19)    # c1 to c4 of the current-sheet expr
 MU0 = 4e-7 * math.pi
 SITE_CLEARANCE = 10.0       # around the spiral, clear of all other metal
 SITE_GAP = 2.0              # a site past a ground stripe
+COUPLING_GAP = 5.0          # a port coupling past a ground stripe, TM2.bR beside its p terminal's run to the bar
 INNER_STEP = 0.1            # inner diameters are rounded up to this
 TERMINAL_REACH = 12.0       # a site terminal past the site's edge, across its line bar
 
@@ -46,7 +47,7 @@ GROUND_BUS = 30.0           # TopMetal2 ground bus over it, where the stripes an
 LINE_CHANNEL = 16.0         # between the core and its sites, where the line nodes run on TopMetal1
 LINE_BAR = 8.0              # TopMetal1 bar of a line node in its channel
 FINGER = 24.0               # TopMetal2 stubs in fingers, under the 30 um that needs slits (Slt.c)
-FINGER_GAP = 3.0
+FINGER_GAP = 5.0            # TM2.bR between fingers over 5 um wide side by side for over 50 um
 EDGE_PIN = 2.0              # pin shapes reach this far in from the macro's edge
 ROW_ORDER = ["decoupling", "control", "cascode"]   # the decoupling next to the vcc pin at the left edge
 
@@ -296,9 +297,9 @@ class Macro:
         line_a_end = next(site for site in sites if site.name == "xla4")
         line_b_start = next(site for site in sites if site.name == "xlb0")
         places = [
-            (coupling, coupling_pins, stripes[0] - STRIPE_HALF - SITE_GAP - width, self.sites_a, False,
+            (coupling, coupling_pins, stripes[0] - STRIPE_HALF - COUPLING_GAP - width, self.sites_a, False,
              {"rf": "rf1", "p": "pa"}),
-            (coupling, coupling_pins, stripes[-1] + STRIPE_HALF + SITE_GAP + width, self.row_b_top, True,
+            (coupling, coupling_pins, stripes[-1] + STRIPE_HALF + COUPLING_GAP + width, self.row_b_top, True,
              {"rf": "rf2", "p": "pb"}),
             (termination, termination_pins, line_a_end.box.right + BLOCK_GAP, self.sites_a, False,
              {"t": "ta", "gnd": "gnd"}),
@@ -414,8 +415,8 @@ class Macro:
         for left, end in fingers(vcc.left, vcc.right):
             stub = canvas.box("TopMetal2", left, vcc.bottom, end, self.buses["vcc"].top, "vcc")
             canvas.fill_vias("TopMetal1", stub & self.buses["vcc"])
-        strip = canvas.box("TopMetal2", ground.left - BUS_GAP - GROUND_STRIP, 0, ground.left - BUS_GAP,
-                           self.buses["gnd"].top, "gnd")
+        strip_right = min(ground.left - BUS_GAP, vcc.left - WIDE_LINE_SPACE["TopMetal2"])
+        strip = canvas.box("TopMetal2", strip_right - GROUND_STRIP, 0, strip_right, self.buses["gnd"].top, "gnd")
         canvas.box("TopMetal2", strip.right, ground.bottom, ground.left, ground.top, "gnd")
         self.pins["gnd"].append(("TopMetal2", db.DBox(strip.left, 0, ground.right, EDGE_PIN)))
         self.bypass_places["a"] = (vcc, ground, strip)
@@ -521,13 +522,13 @@ class Macro:
         self.pins["gnd"].append(("TopMetal2", db.DBox(0, column.bottom, EDGE_PIN, column.top)))
 
     def draw_port_one(self):
-        """rf1 out to the left edge between the ground bus, widened up to it, and a ground over it,
-        the two joined under the signal near the edge and near the coupling."""
+        """rf1 out to the left edge between a lower ground, TM2.bR's spacing over the ground bus, and an
+        upper ground, all three joined under the signal near the edge and near the coupling."""
         canvas = self.canvas
         terminal, = self.ends["rf1"]
         end = terminal.left - SIGNAL_GAP
         signal = canvas.box("TopMetal2", 0, terminal.bottom, terminal.right, terminal.top, "rf1")
-        bottom = max(signal.bottom - SIGNAL_GAP - PORT_GROUND, self.buses["gnd"].top + METAL_SPACE["TopMetal2"])
+        bottom = max(signal.bottom - SIGNAL_GAP - PORT_GROUND, self.buses["gnd"].top + WIDE_LINE_SPACE["TopMetal2"])
         if signal.bottom - SIGNAL_GAP - bottom < PORT_GROUND / 2:
             raise ValueError("port 1's lower ground has no room over the ground bus")
         lower = canvas.box("TopMetal2", 0, bottom, end, signal.bottom - SIGNAL_GAP, "gnd")

@@ -74,7 +74,10 @@ every landing and gnd pin, the port groups, the coil sites and the MIM area.
 `signoff run signoff/varline_core.toml` the core alone. signoff's DRC leaves out the kit's
 antenna and density rules, so `make antenna` and `make density` run them (the density deck on
 the macro in a filled 800 um frame) and CI fails on any violation; both stand on the pending
-list with the reason. signoff extracts no inductance either, so the estimate and the returns
+list with the reason. The kit's deck in signoff's DRC does not see two wide lines side by side
+under the rules of the space beside a wide line (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), so
+`make spacing` checks those rules on the macro, such pairs and notches among them, and CI fails
+on any violation; that too stands on the pending list. signoff extracts no inductance either, so the estimate and the returns
 bench stand in for it, and that too stands on the pending list.
 
 ![varline_macro layout](doc/layout.png)
@@ -195,9 +198,10 @@ Two commands do all the set-up and work, from the project root:
 
 ```
 make signoff   # the whole sign-off: signoff run on every configuration in signoff/
-make test      # the tests of the reduction package and the checks' report reading
+make test      # the tests of the reduction package, the checks' report reading and spacing cases
 make antenna   # the kit's antenna deck on the macro
 make density   # the kit's density deck on the macro in a filled 800 um frame
+make spacing   # the space beside wide lines on the macro, on the kit's rule values
 ```
 
 `make sim BENCH=sp_full CORNER=tt` runs one bench at one corner while you design.
@@ -224,7 +228,7 @@ build/venv.
 | layout/ | KLayout scripts of the macro and of each drawn block, on the shared modules kit.py (kit, boxes, vias, pins, resistance and inductance networks), devices.py (device cells, rows, channels) and inductance.py (partial inductance of drawn bars) |
 | model/ | the Verilog-A gain cell and the script of the model's compression and two-tone sweeps |
 | benches/ | ngspice testbenches, one per bench of the sign-off, and the loop-gain, ground, returns and model command benches (the model's decks in benches/model/) |
-| checks/ | the antenna and density checks of the drawn macro |
+| checks/ | the antenna, density and wide-line spacing checks of the drawn macro |
 | rfreduce/ | reduces the benches' output files to S-parameters, mu, noise figure and worst cases |
 | signoff/ | sign-off configurations, the locked limits and the pending list; crossings/ holds the crossing corners |
 | tests/ | pytest tests of rfreduce, the checks and the doc generators, their inputs in tests/cases, planted faults in tests/faults |

@@ -403,7 +403,9 @@ ports. Each choke's supply end has its own bypass beside its site, choke A's at 
 edge and choke B's at the top edge.
 `signoff run signoff/varline_macro.toml` holds the macro to zero DRC errors, an LVS match and a
 LEF that agrees with the layout; signoff's DRC leaves out the antenna rules and the density
-rules, which the two make targets above run.
+rules, which the two make targets above run, and does not see two wide lines side by side under
+the rules of the space beside a wide line (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), which
+`make spacing` checks on the macro.
 
 <!-- layout begin -->
 varline_macro measures 1436.18 by 651.1 um. The size and the port labels below were read by
