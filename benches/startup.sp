@@ -58,12 +58,13 @@ foreach mode 0 1
     set settled = "$&settled"
 
     * step limit
-    * The 1 ms ramp is stepped at up to 1 us, a thousandth of the ramp, because the bias follows
-    * it slowly and the timestep control still refines the start-up. A coarser step can leave the
-    * 2 us settled window without a point, and its measures then fail.
+    * The 1 ms ramp is stepped at up to 250 ns, a four-thousandth of the ramp, because the bias
+    * follows it slowly and the timestep control still refines the start-up. A coarser step can
+    * leave the 2 us settled window without a point, and its measures then fail, and at 1 us the
+    * drawn macro's run at fast_hot stops with a timestep too small.
     let tmax = 50n
     if $speed > 10u
-      let tmax = $speed/1000
+      let tmax = $speed/4000
     end
     set tmax = "$&tmax"
     tran 50n $stop 0 $tmax uic
