@@ -349,16 +349,19 @@ columns show the rows of the vce bench as not measured. Runs: ``signoff sim
 signoff/varline.toml vce --corner slow_cold --at vdd=2.7 --schematic`` on the current deck, on
 the deck with ``tran 10n 60u``, and on the commit before the landings.
 
-Start-up bench stalls on the 1 ms ramp at the typical cold crossing (open)
--------------------------------------------------------------------------
+Start-up bench stalls on the 1 ms ramp (mended in the bench; the crossing not rerun)
+-----------------------------------------------------------------------------------
 
-In ``make crossings`` the start-up bench stops at "Timestep too small" 270 us into the
-low-power 1 ms ramp at crossing typical_cold_low (tt, -40 C) and 2.7 V, on an npn13G2 of the
-extracted macro, so rows ramp_vce, ramp_bias_vce and ramp_bias_v_vce have no value there
-(doc/crossings.rst); every other crossing and every corner of CI runs through. Cause: the
-timestep control of ngspice, not the circuit. The same run on a copy of benches/startup.sp
-whose 1 ms ramps step at up to 250 ns instead of 1 us runs through and meets the three rows
-with 1.409 V, 1.346 V and 1.725 V (extracted macro). The bench is unchanged, because a finer
-step also changes the start-up run of CI, whose 1 ms ramps were given the 1 us step to bring
-CI's time down. Runs: ``signoff sim signoff/crossings/varline.toml startup --corner
-typical_cold_low --at vdd=2.7 --samples 0`` with both decks.
+With the 1 ms ramps stepped at up to 1 us, the start-up bench stopped at "Timestep too small"
+on an npn13G2 of the extracted macro: in ``make crossings`` 270 us into the low-power ramp at
+crossing typical_cold_low (tt, -40 C) and 2.7 V, so rows ramp_vce, ramp_bias_vce and
+ramp_bias_v_vce have no value there in doc/crossings.rst; and, once the macro was redrawn to
+the kit's wide-line spacing, 178 us into the ramp at corner fast_hot in ``make signoff``, so
+seven start-up rows had no value and the sign-off failed. Cause: the timestep control of
+ngspice, not the circuit. Fix: benches/startup.sp now steps its 1 ms ramps at up to 250 ns. On
+a copy of the bench so stepped, the crossing ran through and met the three rows with 1.409 V,
+1.346 V and 1.725 V (extracted macro, the layout before the redraw), and on the bench itself
+all eight start-up runs of the redrawn macro ran through and met every row. ``make crossings``
+has not been rerun with the bench as it is now. Runs: ``signoff sim
+signoff/crossings/varline.toml startup --corner typical_cold_low --at vdd=2.7 --samples 0``
+with both decks, ``make signoff`` and ``signoff sim signoff/varline.toml startup``.

@@ -100,27 +100,27 @@ no value is marked not measured in their columns.
 
 | row | limit | value at tt, `signoff run` (extracted varline_macro) | worst (where), `signoff run` (extracted varline_macro) | status, `signoff run` (extracted varline_macro) | value at tt, `signoff sim --schematic` | worst (where), `signoff sim --schematic` | status, `signoff sim --schematic` |
 |---|---|---|---|---|---|---|---|
-| gain_typ | >= 10 dB | 15.94 dB | 15.94 dB (tt) | met | 17.4 dB | 17.4 dB (tt) | met |
-| gain_fwd | >= 10 dB | 15.95 dB | 14.41 dB (slow_hot) | met | 17.4 dB | 16.32 dB (slow_hot) | met |
-| gain_rev | >= 10 dB | 15.94 dB | 14.39 dB (slow_hot) | met | 17.4 dB | 16.32 dB (slow_hot) | met |
-| flat_fwd | <= 3 dB | 0.8319 dB | 1.327 dB (fast_hot) | met | 2.362 dB | 3.43 dB (fast_hot) | missed |
-| flat_rev | <= 3 dB | 0.8168 dB | 1.316 dB (fast_hot) | met | 2.362 dB | 3.43 dB (fast_hot) | missed |
-| flat_low_fwd | <= 3 dB | 0.7929 dB | 1.358 dB (slow_hot) | met | 2.423 dB | 3.624 dB (fast_hot) | missed |
-| flat_low_rev | <= 3 dB | 0.7774 dB | 1.311 dB (slow_hot) | met | 2.424 dB | 3.624 dB (fast_hot) | missed |
-| s11_fwd | <= -7 dB | -9.5 dB | -9.365 dB (slow_cold) | met | -8.546 dB | -7.61 dB (fast_hot) | met |
-| s22_fwd | <= -7 dB | -10.82 dB | -9.326 dB (fast_hot) | met | -6.603 dB | -5.691 dB (fast_hot) | missed |
-| s11_rev | <= -7 dB | -9.88 dB | -8.511 dB (fast_hot) | met | -6.603 dB | -5.691 dB (fast_hot) | missed |
-| s22_rev | <= -7 dB | -11.08 dB | -11.08 dB (tt) | met | -8.546 dB | -7.61 dB (fast_hot) | met |
-| nf_fwd | <= 5.5 dB | 3.573 dB | 4.424 dB (slow_hot) | met | 3.977 dB | 4.754 dB (slow_hot) | met |
-| nf_rev | <= 5.5 dB | 3.608 dB | 4.463 dB (slow_hot) | met | 3.977 dB | 4.754 dB (slow_hot) | met |
-| nf_fwd_stretch | <= 4.5 dB | 3.573 dB | 4.424 dB (slow_hot) | met | 3.977 dB | 4.754 dB (slow_hot) | stretch missed |
-| nf_rev_stretch | <= 4.5 dB | 3.608 dB | 4.463 dB (slow_hot) | met | 3.977 dB | 4.754 dB (slow_hot) | stretch missed |
-| drift_fwd | <= 1.5 dB | 0 dB | 0.4724 dB (tt temp=105 vdd=2.3) | met | 0 dB | 0.3838 dB (tt temp=105 vdd=2.3) | met |
-| drift_rev | <= 1.5 dB | 0 dB | 0.4763 dB (tt temp=105 vdd=2.3) | met | 0 dB | 0.3839 dB (tt temp=105 vdd=2.3) | met |
+| gain_typ | >= 10 dB | 15.95 dB | 15.95 dB (tt) | met | 17.4 dB | 17.4 dB (tt) | met |
+| gain_fwd | >= 10 dB | 15.96 dB | 14.42 dB (slow_hot) | met | 17.4 dB | 16.32 dB (slow_hot) | met |
+| gain_rev | >= 10 dB | 15.95 dB | 14.4 dB (slow_hot) | met | 17.4 dB | 16.32 dB (slow_hot) | met |
+| flat_fwd | <= 3 dB | 0.8417 dB | 1.338 dB (fast_hot) | met | 2.362 dB | 3.43 dB (fast_hot) | missed |
+| flat_rev | <= 3 dB | 0.8269 dB | 1.328 dB (fast_hot) | met | 2.362 dB | 3.43 dB (fast_hot) | missed |
+| flat_low_fwd | <= 3 dB | 0.8029 dB | 1.346 dB (slow_hot) | met | 2.423 dB | 3.624 dB (fast_hot) | missed |
+| flat_low_rev | <= 3 dB | 0.7877 dB | 1.3 dB (slow_hot) | met | 2.424 dB | 3.624 dB (fast_hot) | missed |
+| s11_fwd | <= -7 dB | -9.606 dB | -9.477 dB (slow_cold) | met | -8.546 dB | -7.61 dB (fast_hot) | met |
+| s22_fwd | <= -7 dB | -10.87 dB | -9.368 dB (fast_hot) | met | -6.603 dB | -5.691 dB (fast_hot) | missed |
+| s11_rev | <= -7 dB | -9.947 dB | -8.569 dB (fast_hot) | met | -6.603 dB | -5.691 dB (fast_hot) | missed |
+| s22_rev | <= -7 dB | -11.14 dB | -11.14 dB (tt) | met | -8.546 dB | -7.61 dB (fast_hot) | met |
+| nf_fwd | <= 5.5 dB | 3.573 dB | 4.425 dB (slow_hot) | met | 3.977 dB | 4.754 dB (slow_hot) | met |
+| nf_rev | <= 5.5 dB | 3.61 dB | 4.465 dB (slow_hot) | met | 3.977 dB | 4.754 dB (slow_hot) | met |
+| nf_fwd_stretch | <= 4.5 dB | 3.573 dB | 4.425 dB (slow_hot) | met | 3.977 dB | 4.754 dB (slow_hot) | stretch missed |
+| nf_rev_stretch | <= 4.5 dB | 3.61 dB | 4.465 dB (slow_hot) | met | 3.977 dB | 4.754 dB (slow_hot) | stretch missed |
+| drift_fwd | <= 1.5 dB | 0 dB | 0.4728 dB (tt temp=105 vdd=2.3) | met | 0 dB | 0.3838 dB (tt temp=105 vdd=2.3) | met |
+| drift_rev | <= 1.5 dB | 0 dB | 0.4766 dB (tt temp=105 vdd=2.3) | met | 0 dB | 0.3839 dB (tt temp=105 vdd=2.3) | met |
 | low_current_fwd | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | met | 0.4826 | 0.4851 (slow_cold) | met |
 | low_current_rev | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | met | 0.4826 | 0.4851 (slow_cold) | met |
-| low_gain_fwd | >= 4.5 dB | 12.66 dB | 11.06 dB (slow_hot) | met | 14.12 dB | 13 dB (slow_hot) | met |
-| low_gain_rev | >= 4.5 dB | 12.65 dB | 11.04 dB (slow_hot) | met | 14.12 dB | 13 dB (slow_hot) | met |
+| low_gain_fwd | >= 4.5 dB | 12.68 dB | 11.07 dB (slow_hot) | met | 14.12 dB | 13 dB (slow_hot) | met |
+| low_gain_rev | >= 4.5 dB | 12.66 dB | 11.05 dB (slow_hot) | met | 14.12 dB | 13 dB (slow_hot) | met |
 | power_fwd | <= 90 mW | 47.73 mW | 47.73 mW (tt) | met | 47.73 mW | 47.73 mW (tt) | met |
 | power_rev | <= 90 mW | 47.73 mW | 47.73 mW (tt) | met | 47.73 mW | 47.73 mW (tt) | met |
 | mu_full_fwd | >= 1 | 1.128 | 1.105 (fast_hot) | met | 1.128 | 1.106 (fast_hot) | met |
@@ -130,11 +130,11 @@ no value is marked not measured in their columns.
 | startup_time | <= 10 us | 1.005 us | 1.008 us (slow_cold) | met | 1.003 us | 1.005 us (slow_cold) | met |
 | startup_bias | >= 1 uA | 24.33 uA | 18.71 uA (slow_cold) | met | 24.33 uA | 18.71 uA (slow_cold) | met |
 | vce_limit | <= 1.5 V | 1.394 V (vdd=2.7) | 1.398 V (slow_cold vdd=2.7) | met |  |  | not measured |
-| vce_mismatch | <= 1.5 V |  | 1.398 V (tt vdd=2.7 sample 2) | met |  | 1.404 V (tt vdd=2.7 sample 6) | met |
-| gain_mismatch | >= 10 dB |  | 15.36 dB (tt sample 2) | met |  | 16.66 dB (tt sample 7) | met |
-| low_current_mismatch | <= 0.55 |  | 0.4874 (tt sample 9) | met |  | 0.4907 (tt sample 4) | met |
-| model_agreement | <= 1 dB | 0.4513 dB | 0.4943 dB (slow_cold) | met |  |  | not measured |
-| op1db_stretch | >= 0 dBm | 6.414 dBm | 4.749 dBm (slow_cold) | met |  |  | not measured |
+| vce_mismatch | <= 1.5 V |  | 1.395 V (tt vdd=2.7 sample 8) | met |  | 1.404 V (tt vdd=2.7 sample 6) | met |
+| gain_mismatch | >= 10 dB |  | 15.44 dB (tt sample 2) | met |  | 16.66 dB (tt sample 7) | met |
+| low_current_mismatch | <= 0.55 |  | 0.4886 (tt sample 9) | met |  | 0.4907 (tt sample 4) | met |
+| model_agreement | <= 1 dB | 0.4526 dB | 0.4957 dB (slow_cold) | met |  |  | not measured |
+| op1db_stretch | >= 0 dBm | 6.421 dBm | 4.756 dBm (slow_cold) | met |  |  | not measured |
 
 The project's own rows, from the same results:
 
@@ -160,7 +160,7 @@ The project's own rows, from the same results:
 | ground_flatness_shift | <= 0.1 dB | 0.05582 dB | 0.06993 dB (fast_hot) | met | 0.05582 dB | 0.06993 dB (fast_hot) | met |
 | returns_gain_shift | <= 0.3 dB | 0.2152 dB | 0.2272 dB (fast_hot) | met | 0.2152 dB | 0.2272 dB (fast_hot) | met |
 | returns_flat_shift | <= 0.3 dB | 0.1813 dB | 0.2788 dB (fast_hot) | met | 0.1813 dB | 0.2788 dB (fast_hot) | met |
-| returns_match | <= -7 dB | -11.26 dB | -9.824 dB (fast_hot) | met | -6.274 dB | -5.456 dB (fast_hot) | missed |
+| returns_match | <= -7 dB | -11.29 dB | -9.854 dB (fast_hot) | met | -6.281 dB | -5.461 dB (fast_hot) | missed |
 | returns_mu | >= 1 | 1.13 | 1.107 (fast_hot) | met | 1.131 | 1.108 (fast_hot) | met |
 <!-- results end -->
 
@@ -178,9 +178,9 @@ extracted macro runs through at every corner (doc/failures.rst). The schematic c
 from `signoff sim signoff/varline.toml cell sp_full sp_low noise supply drift vce startup
 iref_step loop ground returns --schematic --out build/schematic`.
 
-The `signoff run` columns were generated from a whole run in a working tree whose values.csv
-is the same, byte for byte, as that of the last CI run: `bash .ci/run` on a fresh clone of
-4d9856a with an empty HOME, which passed in 20 minutes on an 8-core machine.
+The `signoff run` columns were generated from the whole run of the last CI run, copied into
+the working tree: `bash .ci/run` on a fresh clone of 9425ba4 with an empty HOME, which passed
+in 23 minutes on an 8-core machine.
 
 Rows model_agreement and op1db_stretch come from the Verilog-A model, whose cell parameters
 the model bench takes at each corner from the macro of the same run, so the `signoff run`

@@ -186,27 +186,27 @@ supply, temperature and sample that the row ran.
 
 | row | parameter | condition | limit | typical (tt) | worst (where) | source |
 |---|---|---|---|---|---|---|
-| gain_typ | S21 at 10 GHz, full mode, worse direction, typical corner | tt | >= 10 dB | 15.94 dB | 15.94 dB (tt) | extracted layout, `signoff run` |
-| gain_fwd | S21 at 10 GHz, full mode, port 1 to port 2 | every corner | >= 10 dB | 15.95 dB | 14.41 dB (slow_hot) | extracted layout, `signoff run` |
-| gain_rev | S21 at 10 GHz, full mode, port 2 to port 1 | every corner | >= 10 dB | 15.94 dB | 14.39 dB (slow_hot) | extracted layout, `signoff run` |
-| flat_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, forward | every corner | <= 3 dB | 0.8319 dB | 1.327 dB (fast_hot) | extracted layout, `signoff run` |
-| flat_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, reverse | every corner | <= 3 dB | 0.8168 dB | 1.316 dB (fast_hot) | extracted layout, `signoff run` |
-| flat_low_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, forward | every corner | <= 3 dB | 0.7929 dB | 1.358 dB (slow_hot) | extracted layout, `signoff run` |
-| flat_low_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, reverse | every corner | <= 3 dB | 0.7774 dB | 1.311 dB (slow_hot) | extracted layout, `signoff run` |
-| s11_fwd | worst S11 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -9.5 dB | -9.365 dB (slow_cold) | extracted layout, `signoff run` |
-| s22_fwd | worst S22 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -10.82 dB | -9.326 dB (fast_hot) | extracted layout, `signoff run` |
-| s11_rev | worst S11 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -9.88 dB | -8.511 dB (fast_hot) | extracted layout, `signoff run` |
-| s22_rev | worst S22 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -11.08 dB | -11.08 dB (tt) | extracted layout, `signoff run` |
-| nf_fwd | noise figure at 10 GHz, full mode, forward, source at 290 K | every corner | <= 5.5 dB | 3.573 dB | 4.424 dB (slow_hot) | extracted layout, `signoff run` |
-| nf_rev | noise figure at 10 GHz, full mode, reverse, source at 290 K | every corner | <= 5.5 dB | 3.608 dB | 4.463 dB (slow_hot) | extracted layout, `signoff run` |
-| nf_fwd_stretch | stretch noise figure at 10 GHz, forward | every corner | <= 4.5 dB, stretch | 3.573 dB | 4.424 dB (slow_hot) | extracted layout, `signoff run` |
-| nf_rev_stretch | stretch noise figure at 10 GHz, reverse | every corner | <= 4.5 dB, stretch | 3.608 dB | 4.463 dB (slow_hot) | extracted layout, `signoff run` |
-| drift_fwd | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, forward | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4724 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
-| drift_rev | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, reverse | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4763 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
+| gain_typ | S21 at 10 GHz, full mode, worse direction, typical corner | tt | >= 10 dB | 15.95 dB | 15.95 dB (tt) | extracted layout, `signoff run` |
+| gain_fwd | S21 at 10 GHz, full mode, port 1 to port 2 | every corner | >= 10 dB | 15.96 dB | 14.42 dB (slow_hot) | extracted layout, `signoff run` |
+| gain_rev | S21 at 10 GHz, full mode, port 2 to port 1 | every corner | >= 10 dB | 15.95 dB | 14.4 dB (slow_hot) | extracted layout, `signoff run` |
+| flat_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, forward | every corner | <= 3 dB | 0.8417 dB | 1.338 dB (fast_hot) | extracted layout, `signoff run` |
+| flat_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, full mode, reverse | every corner | <= 3 dB | 0.8269 dB | 1.328 dB (fast_hot) | extracted layout, `signoff run` |
+| flat_low_fwd | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, forward | every corner | <= 3 dB | 0.8029 dB | 1.346 dB (slow_hot) | extracted layout, `signoff run` |
+| flat_low_rev | largest \|S21(f) - S21(10 GHz)\| from 2 to 20 GHz, low-power mode, reverse | every corner | <= 3 dB | 0.7877 dB | 1.3 dB (slow_hot) | extracted layout, `signoff run` |
+| s11_fwd | worst S11 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -9.606 dB | -9.477 dB (slow_cold) | extracted layout, `signoff run` |
+| s22_fwd | worst S22 from 2 to 20 GHz, full mode, forward | every corner | <= -7 dB | -10.87 dB | -9.368 dB (fast_hot) | extracted layout, `signoff run` |
+| s11_rev | worst S11 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -9.947 dB | -8.569 dB (fast_hot) | extracted layout, `signoff run` |
+| s22_rev | worst S22 from 2 to 20 GHz, full mode, reverse | every corner | <= -7 dB | -11.14 dB | -11.14 dB (tt) | extracted layout, `signoff run` |
+| nf_fwd | noise figure at 10 GHz, full mode, forward, source at 290 K | every corner | <= 5.5 dB | 3.573 dB | 4.425 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_rev | noise figure at 10 GHz, full mode, reverse, source at 290 K | every corner | <= 5.5 dB | 3.61 dB | 4.465 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_fwd_stretch | stretch noise figure at 10 GHz, forward | every corner | <= 4.5 dB, stretch | 3.573 dB | 4.425 dB (slow_hot) | extracted layout, `signoff run` |
+| nf_rev_stretch | stretch noise figure at 10 GHz, reverse | every corner | <= 4.5 dB, stretch | 3.61 dB | 4.465 dB (slow_hot) | extracted layout, `signoff run` |
+| drift_fwd | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, forward | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4728 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
+| drift_rev | \|S21 - S21 at 2.5 V and 27 C\| at 10 GHz, full mode, reverse | tt at 2.3, 2.5 and 2.7 V and at -40, 27 and 105 C | <= 1.5 dB | 0 dB | 0.4766 dB (tt temp=105 vdd=2.3) | extracted layout, `signoff run` |
 | low_current_fwd | supply current, low-power over full mode, forward | every corner | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | extracted layout, `signoff run` |
 | low_current_rev | supply current, low-power over full mode, reverse | every corner | <= 0.55 | 0.4826 | 0.4851 (slow_cold) | extracted layout, `signoff run` |
-| low_gain_fwd | S21 at 10 GHz, low-power mode, forward | every corner | >= 4.5 dB | 12.66 dB | 11.06 dB (slow_hot) | extracted layout, `signoff run` |
-| low_gain_rev | S21 at 10 GHz, low-power mode, reverse | every corner | >= 4.5 dB | 12.65 dB | 11.04 dB (slow_hot) | extracted layout, `signoff run` |
+| low_gain_fwd | S21 at 10 GHz, low-power mode, forward | every corner | >= 4.5 dB | 12.68 dB | 11.07 dB (slow_hot) | extracted layout, `signoff run` |
+| low_gain_rev | S21 at 10 GHz, low-power mode, reverse | every corner | >= 4.5 dB | 12.66 dB | 11.05 dB (slow_hot) | extracted layout, `signoff run` |
 | power_fwd | supply power, full mode, forward, typical | tt | <= 90 mW | 47.73 mW | 47.73 mW (tt) | extracted layout, `signoff run` |
 | power_rev | supply power, full mode, reverse, typical | tt | <= 90 mW | 47.73 mW | 47.73 mW (tt) | extracted layout, `signoff run` |
 | mu_full_fwd | smallest mu from 0.1 to 40 GHz, full mode, forward | every corner | >= 1 | 1.128 | 1.105 (fast_hot) | extracted layout, `signoff run` |
@@ -216,11 +216,11 @@ supply, temperature and sample that the row ran.
 | startup_time | from the start of a 1 us supply ramp until the supply current stays within 2% of its final value, worse mode | every corner | <= 10 us | 1.005 us | 1.008 us (slow_cold) | extracted layout, `signoff run` |
 | startup_bias | PTAT stage current at the end of a 1 us and of a 1 ms supply ramp, the smaller, both modes | every corner | >= 1 uA | 24.33 uA | 18.71 uA (slow_cold) | extracted layout, `signoff run` |
 | vce_limit | largest DC collector-emitter voltage of any HBT in on and off cells, both directions and modes | every corner at 2.7 V | <= 1.5 V | 1.394 V (vdd=2.7) | 1.398 V (slow_cold vdd=2.7) | extracted layout, `signoff run` |
-| vce_mismatch | collector-emitter limit under mismatch | 10 mismatch samples of tt at 2.7 V | <= 1.5 V |  | 1.398 V (tt vdd=2.7 sample 2) | extracted layout, `signoff run` |
-| gain_mismatch | S21 at 10 GHz, full mode, worse direction, under mismatch | 10 mismatch samples of tt | >= 10 dB |  | 15.36 dB (tt sample 2) | extracted layout, `signoff run` |
-| low_current_mismatch | low-power current ratio, worse direction, under mismatch | 10 mismatch samples of tt | <= 0.55 |  | 0.4874 (tt sample 9) | extracted layout, `signoff run` |
-| model_agreement | \|S21 model - S21 transistors\| at 10 GHz, full mode, worse direction | every corner | <= 1 dB | 0.4513 dB | 0.4943 dB (slow_cold) | model, `signoff run`, cells measured on the extracted layout |
-| op1db_stretch | output 1 dB compression point at 10 GHz from the model, worse direction | every corner | >= 0 dBm, stretch | 6.414 dBm | 4.749 dBm (slow_cold) | model, `signoff run`, cells measured on the extracted layout |
+| vce_mismatch | collector-emitter limit under mismatch | 10 mismatch samples of tt at 2.7 V | <= 1.5 V |  | 1.395 V (tt vdd=2.7 sample 8) | extracted layout, `signoff run` |
+| gain_mismatch | S21 at 10 GHz, full mode, worse direction, under mismatch | 10 mismatch samples of tt | >= 10 dB |  | 15.44 dB (tt sample 2) | extracted layout, `signoff run` |
+| low_current_mismatch | low-power current ratio, worse direction, under mismatch | 10 mismatch samples of tt | <= 0.55 |  | 0.4886 (tt sample 9) | extracted layout, `signoff run` |
+| model_agreement | \|S21 model - S21 transistors\| at 10 GHz, full mode, worse direction | every corner | <= 1 dB | 0.4526 dB | 0.4957 dB (slow_cold) | model, `signoff run`, cells measured on the extracted layout |
+| op1db_stretch | output 1 dB compression point at 10 GHz from the model, worse direction | every corner | >= 0 dBm, stretch | 6.421 dBm | 4.756 dBm (slow_cold) | model, `signoff run`, cells measured on the extracted layout |
 
 The project's own rows, from the same run:
 
@@ -246,7 +246,7 @@ The project's own rows, from the same run:
 | ground_flatness_shift | change of the flatness from 2 to 20 GHz from the ideal ground to the drawn network | every corner | <= 0.1 dB | 0.05582 dB | 0.06993 dB (fast_hot) | schematic, `signoff run` (bench ground) |
 | returns_gain_shift | change of S21 at 10 GHz from the cell grounds on resistance alone to the same with their inductance, worse direction, schematic | every corner | <= 0.3 dB | 0.2152 dB | 0.2272 dB (fast_hot) | schematic, `signoff run` (bench returns) |
 | returns_flat_shift | change of the flatness from 2 to 20 GHz, the same runs | every corner | <= 0.3 dB | 0.1813 dB | 0.2788 dB (fast_hot) | schematic, `signoff run` (bench returns) |
-| returns_match | worst S11 or S22 from 2 to 20 GHz, full mode, both directions, extracted macro with the loops of its feeds and supply at its pins | every corner | <= -7 dB | -11.26 dB | -9.824 dB (fast_hot) | extracted layout, `signoff run` |
+| returns_match | worst S11 or S22 from 2 to 20 GHz, full mode, both directions, extracted macro with the loops of its feeds and supply at its pins | every corner | <= -7 dB | -11.29 dB | -9.854 dB (fast_hot) | extracted layout, `signoff run` |
 | returns_mu | lowest mu from 0.1 to 40 GHz, both modes and directions, the same runs | every corner | >= 1 | 1.13 | 1.107 (fast_hot) | extracted layout, `signoff run` |
 <!-- performance end -->
 
@@ -417,13 +417,13 @@ with several pins has a row for each.
 | port | layer | x (um) | y (um) |
 |---|---|---|---|
 | rf1 | TopMetal2 | 1 | 268.45 |
-| rf2 | TopMetal2 | 1223.79 | 650.1 |
+| rf2 | TopMetal2 | 1226.79 | 650.1 |
 | vcc | TopMetal2 | 1 | 188 |
 | vcc | TopMetal2 | 1272.28 | 208.3 |
 | vcc | TopMetal2 | 104.72 | 487.2 |
-| gnd | TopMetal2 | 1204.18 | 1 |
+| gnd | TopMetal2 | 1203.67 | 1 |
 | gnd | TopMetal2 | 1 | 221 |
-| gnd | TopMetal2 | 1 | 247.225 |
+| gnd | TopMetal2 | 1 | 248.725 |
 | gnd | TopMetal2 | 1 | 290.45 |
 | gnd | TopMetal2 | 436.45 | 412.7 |
 | gnd | TopMetal2 | 600.45 | 412.7 |
@@ -438,8 +438,8 @@ with several pins has a row for each.
 | gnd | TopMetal2 | 764.45 | 650.1 |
 | gnd | TopMetal2 | 928.45 | 650.1 |
 | gnd | TopMetal2 | 1092.45 | 650.1 |
-| gnd | TopMetal2 | 1201.79 | 650.1 |
-| gnd | TopMetal2 | 1245.79 | 650.1 |
+| gnd | TopMetal2 | 1204.79 | 650.1 |
+| gnd | TopMetal2 | 1248.79 | 650.1 |
 | iref | Metal4 | 1 | 195 |
 | dir | Metal4 | 1 | 216 |
 | mode | Metal4 | 1 | 219 |
