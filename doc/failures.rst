@@ -365,3 +365,15 @@ all eight start-up runs of the redrawn macro ran through and met every row. ``ma
 has not been rerun with the bench as it is now. Runs: ``signoff sim
 signoff/crossings/varline.toml startup --corner typical_cold_low --at vdd=2.7 --samples 0``
 with both decks, ``make signoff`` and ``signoff sim signoff/varline.toml startup``.
+
+Space beside wide lines below the kit's M2.e and TM2.bR (mended)
+----------------------------------------------------------------
+
+A run of the macro found 14 places under M2.e and 6 under TM2.bR that signoff's DRC did not
+show: the decoupling bank's Metal2 vcc lines 0.21 um from its dd sheets, and TopMetal2 lines
+wider than 5 um 2 to 3.99 um apart over more than 50 um (choke A's bypass fingers and the ground
+strip beside them, port 1's lower ground over the ground bus, each port coupling beside its
+ground stripe). Cause: those gaps were drawn to the plain minimum space, and the kit's deck checks
+each metal against its own wide part, so two wide lines side by side escape it. Fix: the layout
+keeps kit.WIDE_LINE_SPACE, and ``make spacing`` checks these rules in CI. Runs: ``make spacing``
+on the layout before and after (20 violations, then 0), and the CI run of 9425ba4.

@@ -28,7 +28,7 @@ MOHAN_OCTAGON = (1.07, 2.29, 0.00, 0.19)    # c1 to c4 of the current-sheet expr
 MU0 = 4e-7 * math.pi
 SITE_CLEARANCE = 10.0       # around the spiral, clear of all other metal
 SITE_GAP = 2.0              # a site past a ground stripe
-COUPLING_GAP = 5.0          # a port coupling past a ground stripe, TM2.bR beside its p terminal's run to the bar
+COUPLING_GAP = WIDE_LINE_SPACE["TopMetal2"]   # a port coupling past a ground stripe, TM2.bR beside its p terminal's run to the bar
 INNER_STEP = 0.1            # inner diameters are rounded up to this
 TERMINAL_REACH = 12.0       # a site terminal past the site's edge, across its line bar
 
@@ -47,7 +47,7 @@ GROUND_BUS = 30.0           # TopMetal2 ground bus over it, where the stripes an
 LINE_CHANNEL = 16.0         # between the core and its sites, where the line nodes run on TopMetal1
 LINE_BAR = 8.0              # TopMetal1 bar of a line node in its channel
 FINGER = 24.0               # TopMetal2 stubs in fingers, under the 30 um that needs slits (Slt.c)
-FINGER_GAP = 5.0            # TM2.bR between fingers over 5 um wide side by side for over 50 um
+FINGER_GAP = WIDE_LINE_SPACE["TopMetal2"]     # TM2.bR between fingers over 5 um wide side by side for over 50 um
 EDGE_PIN = 2.0              # pin shapes reach this far in from the macro's edge
 ROW_ORDER = ["decoupling", "control", "cascode"]   # the decoupling next to the vcc pin at the left edge
 
